@@ -42,7 +42,7 @@ module sar_ctrl (
             released <= release_meta;
         end
     end
-    assign en = released;
+    sg13g2_buf_2 enable_drive (.X(en), .A(released));
 
     // wake count
     logic [7:0] wake_count;
@@ -65,10 +65,12 @@ module sar_ctrl (
     end
 
     // Sampling runs from the falling edge in cycle 15 to the falling edge in cycle 2.
+    logic sample;
     always_ff @(negedge gated_clk or negedge reset_n) begin
-        if (!reset_n) smp <= 1'b0;
-        else smp <= ready && (cycle == 4'd15 || cycle <= 4'd1);
+        if (!reset_n) sample <= 1'b0;
+        else sample <= ready && (cycle == 4'd15 || cycle <= 4'd1);
     end
+    sg13g2_buf_4 sample_drive (.X(smp), .A(sample));
 
     // decision windows
     logic [9:0] window, late, previous_done, done, decided_p, decided_n;
@@ -90,12 +92,19 @@ module sar_ctrl (
     end
 
     // Each bit is armed at its rising edge, or at the falling edge after a forced decision.
+    // One buffer a side keeps the ten request gates off the comparator's outputs.
+    logic decision_p, decision_n;
+    sg13g2_buf_4 capture_p (.X(decision_p), .A(cmp_p));
+    sg13g2_buf_4 capture_n (.X(decision_n), .A(cmp_n));
+
     logic [9:0] armed, request_p, request_n;
     assign armed = window & (previous_done | {10{~gated_clk}});
-    assign request_p = armed & {10{cmp_p}};
-    assign request_n = (armed & {10{cmp_n}}) | late;
+    assign request_p = armed & {10{decision_p}};
+    assign request_n = (armed & {10{decision_n}}) | late;
     assign done = decided_p | decided_n;
-    assign cmp_clk = |(armed & ~done);
+    logic fire;
+    assign fire = |(armed & ~done);
+    sg13g2_buf_4 fire_drive (.X(cmp_clk), .A(fire));
 
     // Kit cells keep each bit's cross-coupled latch intact through synthesis.
     for (genvar d = 0; d < 10; d++) begin : bit_latch

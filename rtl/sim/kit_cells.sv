@@ -23,6 +23,10 @@ module sg13g2_buf_2 (output logic X, input logic A);
     assign X = A;
 endmodule
 
+module sg13g2_buf_4 (output logic X, input logic A);
+    assign X = A;
+endmodule
+
 module sg13g2_buf_8 (output logic X, input logic A);
     assign X = A;
 endmodule

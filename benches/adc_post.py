@@ -1,0 +1,30 @@
+"""Codes of the DC set from a bench's codes.txt, and their error after the two-point fit."""
+
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from measure.code_error import code_error_lsb  # noqa: E402
+from measure.records import codes_at_strobes, deck_parameters  # noqa: E402
+
+LEVELS = [f"in{index}" for index in range(8)]
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    inputs = deck_parameters(pathlib.Path(__file__).with_name("dc_inputs.inc"), LEVELS)
+    _, codes = codes_at_strobes(folder / "codes.txt", vdd)
+    if len(codes) < len(inputs):
+        raise SystemExit(f"{len(codes)} conversions in the record where the DC set has {len(inputs)}")
+    codes = codes[:len(inputs)]
+
+    for level, code in zip(inputs, codes):
+        print(f"code_at_{round(level * 1e4):+d} = {code}".replace("+", "p").replace("-", "m"))
+    print(f"code_error_lsb = {code_error_lsb(inputs, codes):.3f}")
+
+
+if __name__ == "__main__":
+    main()
