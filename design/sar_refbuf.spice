@@ -12,7 +12,7 @@ XMBL vref ibias vss vss sg13_lv_nmos w=8u l=2u ng=8 as=1.82p ad=1.52p ps=13.64u 
 * soft start
 XMSS vrefin enb start vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRSS start soft vss rppd w=0.5u l=192u
-XCSS soft vss cap_cmim w=34.6u l=34.6u
+XCSS soft vss cap_cmim w=24.5u l=24.5u
 XMNS soft enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * input pair
@@ -31,14 +31,11 @@ XM7C dtop dtop dm vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u
 XM8C gate dtop casc vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * pass device and its replica
-XM9 gate gate vdd vdd sg13_lv_pmos w=0.4u l=0.2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XM9 gate gate r9 vdd sg13_lv_pmos w=0.8u l=0.2u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XR9 vdd r9 vss rppd w=0.5u l=30u
 XMP vref gate vdd vdd sg13_lv_pmos w=64u l=0.2u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
 XCG gate vss cparasitic c=10f
 
-* adaptive tail
-XM10 ad gate vdd vdd sg13_lv_pmos w=0.4u l=0.2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XM11 ad ad vss vss sg13_lv_nmos w=5u l=1u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u
-XM12 tail ad vss vss sg13_lv_nmos w=1.25u l=1u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 
 * power-down
 XMPU gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,0 +1,48 @@
+pd_current: the whole macro in power-down with the clock running at its pin
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.param vdd=1.2 vref=0.8 vcm=0.4
+
+.include ../design/sar_adc.spice
+.include ../design/sar_core.spice
+.include ../design/sar_bootstrap.spice
+.include ../design/sar_cdac.spice
+.include ../design/sar_comparator.spice
+.include ../design/sar_refbuf.spice
+.include ../design/sar_bias.spice
+.include $ROOT/build/ctrl/sar_ctrl.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supplies
+* The bench's own cells sit on a supply of their own, so vsupply carries the macro alone.
+vsupply vdd 0 {vdd}
+vbench bench_vdd 0 {vdd}
+vground vss 0 0
+vreference vrefin_source 0 {vref}
+rreference vrefin_source vrefin 50
+vinput_p source_p 0 {vcm}
+vinput_n source_n 0 {vcm}
+rinput_p source_p vinp 50
+rinput_n source_n vinn 50
+
+* clock running, power-down held
+vclock clock_source 0 pulse(0 {vdd} 0 30p 30p 3.095n 6.25n)
+rclock clock_source clock_line 50
+xclock_pin clk clock_line bench_vdd vss sg13g2_buf_2
+vpower_down pd_source 0 {vdd}
+rpd pd_source pd_line 50
+xpd_pin pd pd_line bench_vdd vss sg13g2_buf_2
+
+xadc vinp vinn vrefin clk pd dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
++ dvalid ready vdd vss sar_adc
+
+.control
+set num_threads=1
+save vdd i(vsupply)
+tran 100p 300n
+meas tran supply_current avg i(vsupply) from=200n to=300n
+let current = -supply_current*1e6
+echo "ipd_ua = $&current"
+.endc
+.end

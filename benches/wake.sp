@@ -1,0 +1,25 @@
+wake: power-down release with the bank discharged, +90 % of full scale, controller co-simulated
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.param vdd=1.2 vref=0.8 vcm=0.4 bank_start=0 input=0.72
+
+.include cosim_core.inc
+
+vinput_p source_p 0 {vcm+input/2}
+vinput_n source_n 0 {vcm-input/2}
+rinput_p source_p vinp 50
+rinput_n source_n vinn 50
+
+* Power-down is released at 10 ns.
+vpower_down pd_source 0 pwl(0 0 1n {vdd} 10n {vdd} 10.03n 0)
+.ic v(xcore.vref)={bank_start}
+
+.control
+set num_threads=1
+save dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xcore.vref
+tran 100p 3.5u
+wrdata codes.txt dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+wrdata vref.txt xcore.vref
+.endc
+.end

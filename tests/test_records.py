@@ -1,0 +1,41 @@
+import pathlib
+
+import pytest
+
+from measure.code_error import RecordError
+from measure.records import codes_at_strobes, deck_parameters
+
+CASES = pathlib.Path(__file__).parent / "cases"
+BENCHES = pathlib.Path(__file__).parents[1] / "benches"
+
+
+def test_codes_are_read_at_each_strobe():
+    times, codes = codes_at_strobes(CASES / "record_dc_set.txt", 1.2)
+    assert list(codes) == [77, 201, 325, 449, 574, 698, 822, 946]
+    assert times[0] == pytest.approx(1.6011e-6, abs=1e-12)
+
+
+def test_truncated_record_is_refused():
+    with pytest.raises(RecordError, match="cut or garbled"):
+        codes_at_strobes(CASES / "record_truncated.txt", 1.2)
+
+
+def test_garbled_record_is_refused():
+    with pytest.raises(RecordError, match="not a row of numbers"):
+        codes_at_strobes(CASES / "record_garbled.txt", 1.2)
+
+
+def test_missing_record_is_refused():
+    with pytest.raises(FileNotFoundError):
+        codes_at_strobes(CASES / "no_such_record.txt", 1.2)
+
+
+def test_dc_set_levels_are_read_from_the_bench():
+    levels = deck_parameters(BENCHES / "dc_inputs.inc", [f"in{index}" for index in range(8)])
+    assert levels[0] == -0.72 and levels[-1] == 0.72
+    assert sorted(levels) == levels
+
+
+def test_missing_level_is_named():
+    with pytest.raises(RecordError, match="in9"):
+        deck_parameters(BENCHES / "dc_inputs.inc", ["in0", "in9"])
