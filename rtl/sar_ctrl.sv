@@ -73,32 +73,32 @@ module sar_ctrl (
     sg13g2_buf_4 sample_drive (.X(smp), .A(sample));
 
     // decision windows
-    logic [9:0] window, late, previous_done, done, decided_p, decided_n;
-    logic clear, sampled;
+    // window[10] marks cycle 13, the timeout of the last decision, so late is window shifted by one.
+    logic [10:0] window;
+    logic [9:0] late, done, decided_p, decided_n;
+    logic pending, clear, sampled;
+    assign late = window[10:1];
     always_ff @(posedge gated_clk or negedge reset_n) begin
         if (!reset_n) begin
             window <= '0;
-            late <= '0;
-            previous_done <= '0;
+            pending <= 1'b0;
             clear <= 1'b1;
             sampled <= 1'b0;
         end else begin
-            for (int d = 0; d < 10; d++) window[d] <= ready && next_cycle == FIRST_FIRE + d;
-            late <= window;
-            previous_done <= {done[8:0], 1'b1};
+            for (int d = 0; d < 11; d++) window[d] <= ready && next_cycle == FIRST_FIRE + d;
+            pending <= |(window[9:0] & ~done);
             clear <= !(ready && next_cycle >= FIRST_FIRE && next_cycle < PLATE_RESET);
             if (next_cycle == FIRST_FIRE) sampled <= 1'b1;
         end
     end
 
-    // Each bit is armed at its rising edge, or at the falling edge after a forced decision.
     // One buffer a side keeps the ten request gates off the comparator's outputs.
     logic decision_p, decision_n;
     sg13g2_buf_4 capture_p (.X(decision_p), .A(cmp_p));
     sg13g2_buf_4 capture_n (.X(decision_n), .A(cmp_n));
 
     logic [9:0] armed, request_p, request_n;
-    assign armed = window & (previous_done | {10{~gated_clk}});
+    assign armed = window[9:0] & {10{~pending | ~gated_clk}};
     assign request_p = armed & {10{decision_p}};
     assign request_n = (armed & {10{decision_n}}) | late;
     assign done = decided_p | decided_n;
