@@ -15,6 +15,10 @@ adc_tt: DC set through the whole macro with the controller on transistors
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include dc_inputs.inc
 
+* KLU and a relative tolerance of 1e-3 take this run from about 1.9 s to 0.7 s of CPU
+* a nanosecond. The 100 ps step against 10 ps is checked in the design notes.
+.options reltol=1e-3 klu
+
 * supplies
 * The bench's own cells sit on a supply of their own, so vsupply carries the macro alone.
 vsupply vdd 0 {vdd}
@@ -51,7 +55,7 @@ xload_ready load_ready ready bench_vdd vss sg13g2_buf_1
 
 * The bank starts charged and the bias running, so the run spends its time on the
 * wake count and the conversions rather than on the buffer's slew.
-.ic v(xadc.xcore.vref)=0.8
+.ic v(xadc.xcore.vref)=0.8 v(xadc.xcore.xswitch_p.bottom)=0 v(xadc.xcore.xswitch_n.bottom)=0
 
 .control
 set num_threads=1

@@ -66,3 +66,7 @@ xdrive_n3 swn3 n3 vdd vss sg13g2_buf_2
 xdrive_n2 swn2 n2 vdd vss sg13g2_buf_2
 xdrive_n1 swn1 n1 vdd vss sg13g2_buf_2
 xdrive_n0 swn0 n0 vdd vss sg13g2_buf_2
+
+* The kit's isolation well has a second operating point with the well below vss, so
+* both switch wells start at vss.
+.ic v(xcore.xswitch_p.bottom)=0 v(xcore.xswitch_n.bottom)=0

@@ -7,25 +7,27 @@
 .include ../design/sar_refbuf.spice
 .param vdd=1.2 vref=0.8 vcm=0.4
 
-vsup vdd 0 {vdd}
+vbench bench_vdd 0 {vdd}
+vsupply_empty vdd_empty 0 {vdd}
+vsupply_full vdd_full 0 {vdd}
 vboard vrefin_board 0 {vref}
 rboard vrefin_board vrefin 50
 ven en_in 0 pwl(0 0 1u 0 1.00005u {vdd})
-xen en en_in vdd 0 sg13g2_buf_1
+xen en en_in bench_vdd 0 sg13g2_buf_1
 
 * bank discharged
-xbias_empty en ibias_empty vdd 0 sar_bias
-xref_empty vrefin vref_empty ibias_empty en vdd 0 sar_refbuf
+xbias_empty en ibias_empty vdd_empty 0 sar_bias
+xref_empty vrefin vref_empty ibias_empty en vdd_empty 0 sar_refbuf
 
 * vref left at vdd by leakage during a long sleep
-xbias_full en ibias_full vdd 0 sar_bias
-xref_full vrefin vref_full ibias_full en vdd 0 sar_refbuf
+xbias_full en ibias_full vdd_full 0 sar_bias
+xref_full vrefin vref_full ibias_full en vdd_full 0 sar_refbuf
 
 .ic v(vref_empty)=0 v(vref_full)={vdd}
 
 .control
 set num_threads=1
-save en vref_empty vref_full
+save en vref_empty vref_full i(vsupply_empty)
 tran 1n 5u
 meas tran en_rise when v(en)=0.5 rise=1
 
@@ -50,6 +52,14 @@ let overshoot_full = (peak_full - final_full)*1e3
 echo "settle_us = $&settle_full"
 echo "overshoot_mv = $&overshoot_full"
 echo "final_v = $&final_full"
+
+* supply current of bias and buffer, asleep and running
+meas tran asleep avg i(vsupply_empty) from=0.8u to=1u
+meas tran running avg i(vsupply_empty) from=4.9u to=5u
+let pd_ua = -asleep*1e6
+let supply_ua = -running*1e6
+echo "pd_ua = $&pd_ua"
+echo "supply_ua = $&supply_ua"
 .endc
 
 .end

@@ -1,0 +1,78 @@
+sar_comparator input offset and its change over common mode
+
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../design/sar_comparator.spice
+
+.param vdd=1.2 vref=0.8 vcm=0.4
+
+* Each trial samples the input onto floating top plates and makes one decision. A binary
+* search over +-40 mV in nine trials brings the offset to 0.16 mV, first at vcm and then at
+* 0 to 0.4 V. Sources are changed with alter, so the mismatch sample stays the same.
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vclock clock_source 0 pulse(0 {vdd} 1.5n 50p 50p 4n 20n)
+vsample sample 0 pulse({vdd} 0 1n 50p 50p 20n 40n)
+vactive active 0 {vdd}
+
+* input
+vcommon common 0 {vcm}
+vhalf_p source_p common 0
+vhalf_n source_n common 0
+rsource_p source_p switch_p 50
+rsource_n source_n switch_n 50
+xswitch_p switch_p sample top_p vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.67p ad=1.9p ps=16.9u pd=11.52u
+xswitch_n switch_n sample top_n vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.67p ad=1.9p ps=16.9u pd=11.52u
+xarray_p top_p vss cap_cmim w=26.9u l=26.9u
+xarray_n top_n vss cap_cmim w=26.9u l=26.9u
+xwire_p top_p vss cparasitic c=60f
+xwire_n top_n vss cparasitic c=60f
+
+* comparator and its request gates
+xclock clk clock_source vdd vss sg13g2_buf_2
+xdut top_p top_n clk outp outn vdd vss sar_comparator
+xrequest_p request_p outp active vdd vss sg13g2_nand2_1
+xrequest_n request_n outn active vdd vss sg13g2_nand2_1
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+let vcm_netlist = @vcommon[dc]
+compose levels values $&vcm_netlist 0 0.1 0.2 0.3 0.4
+let offsets = vector(6)
+let index = 0
+
+foreach level $&levels
+  alter vcommon dc = $level
+  let low = -40e-3
+  let high = 40e-3
+  let trial = 0
+  while trial < 9
+    let trial = trial + 1
+    let half_p = (low + high)/4
+    let half_n = -half_p
+    alter vhalf_p dc = $&half_p
+    alter vhalf_n dc = $&half_n
+    tran 10p 5.5n
+    let last = length(v(outp)) - 1
+    if v(outp)[last] > v(outn)[last]
+      let high = (low + high)/2
+    else
+      let low = (low + high)/2
+    end
+    destroy all
+  end
+  let offsets[index] = 1e3*(low + high)/2
+  let index = index + 1
+end
+
+let offset_mv = offsets[0]
+let sweep = offsets[1,5]
+let offset_drift_mv = maximum(sweep) - minimum(sweep)
+echo "offset_mv = $&offset_mv"
+echo "offset_drift_mv = $&offset_drift_mv"
+.endc
+
+.end

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed by readers with no part in it, who worked concrete cases through it by hand. Each finding below was fixed in the plan before design work, or later in the design, and no limit was eased. The last column names the bench, row or run that covers the finding now.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The comparator fired at the falling edge and both edges closed its capture window, so a decision near the 3 ns limit plus the latch set ran past the window and residues near 1 mV were lost.
+     - serious
+     - The comparator fires at the rising edge, and its decision sets the bit latch, moves the plate and resets the comparator within the same cycle.
+     - ``comparator`` bench, row ``capture_ns`` (fire to bit latch set at ±1 mV through kit cells, at every corner and common mode).
+   * - R2
+     - A timed-out decision recorded 0 and moved no plate, so an input just above code 768 converted to 512.
+     - serious
+     - A missing decision is forced to 0 at the next rising edge and pulls the N side like a real 0, costing at most 1 LSB.
+     - ``transitions`` bench, row ``transition_error`` (inputs 0.05 mV above the 512 and 768 transitions, within 1 LSB after the two-point fit).
+   * - R3
+     - The comparator's clock polarity was stated both ways, and one of them converts every input to 0.
+     - moderate
+     - sar_comparator evaluates while its clock is high, and sar_ctrl raises cmp_clk at the rising edge of cycles 3 to 12.
+     - ``adc_tt`` and ``adc_dc`` convert the DC set.
+   * - R4
+     - From a discharged bank the buffer overshoots 0.8 V, and the pass device cannot sink, so the first codes after ready read low.
+     - serious
+     - Wake-up must not overshoot, and the count grew to 240 cycles.
+     - ``wake`` bench prints vref's peak above its final value and every code after ready, at every corner; ``refbuf_wake`` prints the overshoot.
+   * - R5
+     - A high-gain OTA loses its phase margin at the wake-up current, where the pass device's gm is 37 times its idle value.
+     - serious
+     - Low-gain OTA, checked at three loads.
+     - ``refbuf_loop`` prints the phase margin at idle, at 100 µA and at the wake current.
+   * - R6
+     - The whole macro with the controller on transistors is a long run.
+     - serious
+     - ``adc_tt`` runs at typical alone, no fault is aimed at it, and the 100 ps step is checked against 10 ps.
+     - CPU time in the README, step check in the design notes.
+   * - R7
+     - Kit flip-flops held in reset still draw current at 160 MHz.
+     - moderate
+     - A static gate driven by pd stops the clock at the macro's input.
+     - ``pd_current`` at 125 C with the clock running at the pin.
+   * - R8
+     - The SNDR budget used the comparator's noise target instead of its limit.
+     - moderate
+     - The comparator is designed for 0.4 mV and the model takes the measured noise.
+     - ``sndr`` row, pending until the model is built.
+   * - R9
+     - Noise was only measured at 0.4 V common mode, while the last decisions are made near 0.03 V.
+     - serious
+     - Noise is measured at five common modes.
+     - ``comparator_noise`` at common modes 0 to 0.4 V.
+   * - R10
+     - The capture path from the comparator to the plate drive was unconstrained in the flow and runs with no gate delay in co-simulation.
+     - moderate
+     - The flow constrains the capture path, and ``adc_tt`` runs it on transistors.
+     - ``adc_tt``; ``flow_setup`` is pending until the flow is built.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Asleep at ff_hot the pass device leaks into the bank with nothing to hold vref down, so after a long sleep vref sits near 1 V and the buffer cannot pull it back before ready.
+     - serious
+     - A switch discharges vref while en is low and opens when en rises.
+     - ``wake_charged`` bench, row ``wake_charged`` (a 2 µs sleep that starts with the bank at vdd).
+   * - S2
+     - The MSB is decided near 0.43 V common mode and the last bits near 0.03 V, so an offset that moves with common mode puts a step in the transfer curve that a fixed offset would not.
+     - serious
+     - The offset is measured at five common modes in each mismatch sample and its spread is budgeted.
+     - ``comparator_offset`` prints ``offset_drift_mv``, row ``cmp_offset_drift``; the model's offset against common mode is pending with the model.
+   * - S3
+     - A decision arriving at the timeout edge could set the bit's P latch while the timeout set its N latch, so the plates did not move differentially and the code lost 256 LSB.
+     - serious
+     - Each bit's P and N latches are one cross-coupled pair, each side blocked once the other holds, and the forced 0 enters the same pair, so plate drive and dout both come from its single result.
+     - ``transitions`` bench; the controller's self-checking bench is pending.
+   * - S4
+     - The held top plate leaks through the off switch while the input swings to the other end of the range, which no bench and not the model carried.
+     - moderate
+     - The switch bench holds each end while the input swings to the other.
+     - ``switch`` bench, row ``hold_error`` (at most 0.1 LSB over 80 ns, every corner).
+   * - S5
+     - With 87 fF of top-plate parasitic the DAC reaches only ±0.74 V, so inputs near the ±0.8 V full scale clip.
+     - serious
+     - While tracking, DAC units about equal to the parasitic (bits 5 and 3, 40 units) sample the input on their bottom plates, so input and DAC scale alike.
+     - ``adc_dc`` gain from its two-point fit, and the comparator at the raised common mode of the first decision.
