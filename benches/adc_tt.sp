@@ -19,6 +19,10 @@ adc_tt: DC set through the whole macro with the controller on transistors
 * a nanosecond. The 100 ps step against 10 ps is checked in the design notes.
 .options reltol=1e-3 klu
 
+* Top plates and bootstrap capacitors float while smp is low at power-up, so a
+* 1 Tohm shunt on every node stands in for junction leakage to give an operating point.
+.option rshunt=1e12
+
 * supplies
 * The bench's own cells sit on a supply of their own, so vsupply carries the macro alone.
 vsupply vdd 0 {vdd}

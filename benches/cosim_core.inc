@@ -70,3 +70,8 @@ xdrive_n0 swn0 n0 vdd vss sg13g2_buf_2
 * The kit's isolation well has a second operating point with the well below vss, so
 * both switch wells start at vss.
 .ic v(xcore.xswitch_p.bottom)=0 v(xcore.xswitch_n.bottom)=0
+
+* With smp low at power-up the top plates and both bootstrap capacitors float on
+* capacitors and off devices, and the operating point fails. A 1 Tohm shunt on
+* every node stands in for junction leakage and moves a held plate by under 1 uV.
+.option rshunt=1e12

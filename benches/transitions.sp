@@ -13,7 +13,7 @@ vpower_down pd_source 0 pwl(0 0 1n {vdd} 10n {vdd} 10.03n 0)
 .control
 set num_threads=1
 save dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-tran 100p 1.94u
+tran 100p 2.14u
 wrdata codes.txt dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 .endc
 .end

@@ -87,7 +87,7 @@ Second review
      - The MSB is decided near 0.43 V common mode and the last bits near 0.03 V, so an offset that moves with common mode puts a step in the transfer curve that a fixed offset would not.
      - serious
      - The offset is measured at five common modes in each mismatch sample and its spread is budgeted.
-     - ``comparator_offset`` prints ``offset_drift_mv``, row ``cmp_offset_drift``; the model's offset against common mode is pending with the model.
+     - ``comparator_offset`` prints ``offset_drift_mv``, row ``cmp_offset_drift``, which is still missed and stands on the pending list. The model's offset against common mode is pending with the model.
    * - S3
      - A decision arriving at the timeout edge could set the bit's P latch while the timeout set its N latch, so the plates did not move differentially and the code lost 256 LSB.
      - serious
@@ -102,4 +102,4 @@ Second review
      - With 87 fF of top-plate parasitic the DAC reaches only ±0.74 V, so inputs near the ±0.8 V full scale clip.
      - serious
      - While tracking, DAC units about equal to the parasitic (bits 5 and 3, 40 units) sample the input on their bottom plates, so input and DAC scale alike.
-     - ``adc_dc`` gain from its two-point fit, and the comparator at the raised common mode of the first decision.
+     - ``transitions`` bench, row ``full_scale`` (±0.78 V judged against the line through the DC set's ends), and row ``capture_ns`` at 0.45 V common mode.

@@ -28,3 +28,17 @@ def code_error_lsb(inputs, codes):
     gain, offset = endpoint_fit(inputs, codes)
     fitted = offset + gain * np.asarray(inputs, dtype=float)
     return float(np.max(np.abs(np.asarray(codes, dtype=float) - fitted)))
+
+
+def error_beyond_fit_lsb(fit_inputs, fit_codes, inputs, codes):
+    """Largest departure of further codes from the line through a DC set's two ends, in LSB.
+
+    A converter that clips short of full scale reads its top codes off this line,
+    where a fit through the clipped codes themselves would bend to meet them.
+    """
+    gain, offset = endpoint_fit(fit_inputs, fit_codes)
+    inputs = np.asarray(inputs, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if inputs.size == 0 or inputs.shape != codes.shape:
+        raise RecordError(f"{inputs.size} further inputs with {codes.size} codes")
+    return float(np.max(np.abs(codes - (offset + gain * inputs))))

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.code_error import RecordError, code_error_lsb, endpoint_fit
+from measure.code_error import RecordError, code_error_lsb, endpoint_fit, error_beyond_fit_lsb
 
 LSB = 0.8 / 512
 
@@ -71,3 +71,36 @@ def test_reversed_sign_is_refused():
 def test_short_set_is_refused():
     with pytest.raises(RecordError, match="at least three"):
         code_error_lsb([0.1, 0.2], [10, 20])
+
+
+def full_scale_inputs():
+    return np.array([-0.78, 0.78])
+
+
+def test_full_scale_on_the_line_has_no_error():
+    inputs = exact_inputs()
+    ends = full_scale_inputs()
+    error = error_beyond_fit_lsb(inputs, ideal_codes(inputs), ends, ideal_codes(ends))
+    assert error == pytest.approx(0.2, abs=0.01)
+
+
+@pytest.mark.parametrize("low, high", [(12, 1023), (1, 1011)])
+def test_clipping_at_either_end_is_caught(low, high):
+    inputs = exact_inputs()
+    error = error_beyond_fit_lsb(inputs, ideal_codes(inputs), full_scale_inputs(), [low, high])
+    assert error == pytest.approx(11.8, abs=0.05)
+
+
+def test_clipping_is_judged_against_the_converters_own_gain():
+    inputs = exact_inputs()
+    codes = np.round(512 + 0.92 * (ideal_codes(inputs) - 512)).astype(int)
+    ends = full_scale_inputs()
+    on_line = np.round(512 + 0.92 * ends / LSB).astype(int)
+    assert error_beyond_fit_lsb(inputs, codes, ends, on_line) <= 1
+    assert error_beyond_fit_lsb(inputs, codes, ends, on_line + [0, 20]) > 19
+
+
+def test_missing_full_scale_codes_are_refused():
+    inputs = exact_inputs()
+    with pytest.raises(RecordError, match="further inputs"):
+        error_beyond_fit_lsb(inputs, ideal_codes(inputs), full_scale_inputs(), [12])

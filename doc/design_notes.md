@@ -1,0 +1,41 @@
+# Design notes
+
+Each entry is a failure met while building rutwake-sar, with what caused it and what we changed. Figures come from the schematic unless an entry says otherwise, and name the `signoff sim` bench and corner that gave them.
+
+## Controller
+
+**Icarus could not read the kit's cell Verilog.** The kit models its flip-flops with edge-sensitive specify paths under `ifnone`, which Icarus rejects, so the co-simulated controller would not compile. We keep functional views of the few kit cells that sar_ctrl instantiates in rtl/sim/kit_cells.sv and compile those for d_cosim. The SPICE view still uses the kit's own cell netlists.
+
+**Flip-flops stayed unknown until the first pd edge.** Icarus starts every register at X, and an asynchronous reset that is already asserted at time zero never produces the edge that clears them. The benches therefore raise pd at 1 ns and release it at 10 ns, which also matches how the macro is used.
+
+**Yosys put an inverter on the reset of every flip-flop.** The kit's flip-flop resets on a low input, and Yosys inverted pd separately for each register, on a net with no stated drive. The RTL now drives reset_n from one sg13g2_inv_4 and the registers take it directly.
+
+**The controller on transistors was too slow for CI.** With 58 flip-flops, `adc_tt` spent about 1.9 s of CPU a simulated nanosecond. Each decision is now held in a cross-coupled pair of kit gates rather than in flip-flops, and the netlist has 41 flip-flops. KLU and a relative tolerance of 1e-3 are set in `adc_tt` alone, giving about 0.7 s a nanosecond. KLU is not set globally, because it breaks the `.noise` analysis of `comparator_noise`.
+
+**A late decision could set both sides of a bit.** This was finding S3 of the second review. Each bit now has one cross-coupled latch, and the timeout enters it as a forced 0, so plate drive and dout come from the same single result. The `transitions` bench converts inputs 0.05 mV above the 512 and 768 transitions. At tt it read 512 and 755 with a fitted error of 0.47 LSB (row `transition_error`).
+
+## Sampling switch
+
+**The bootstrap well found a second operating point.** The isolated p-well under the boosted devices is also the capacitor's bottom plate, and the operating point could settle with it below vss. Every deck that holds sar_bootstrap starts both wells at vss with `.ic`.
+
+**The bottom plate was pulled below vss at hold start.** When Mkeep and Mreset let go together, the gate's charge sharing pulled the bottom plate 0.17 V below vss. Mkeep now releases about 200 ps after hold falls, behind a chain of four inverters.
+
+**On-resistance is about 600 ohm, not the 150 ohm of the architecture table.** The switch width is set by leakage into the held plate at ff_hot, where the input swings to the other end of the range during the hold (finding S4). At 1.4 um the `switch` bench gives a hold error of 0.082 LSB at ff_hot, under the 0.1 LSB row, and an on-resistance of 602, 804 and 616 ohm at tt, ss_cold and ff_hot. Tracking settles with a time constant near 0.8 ns against 18.75 ns of tracking, so the higher value costs no settling error. The flatness row is met at every corner.
+
+## Reference buffer and bias
+
+**vref sat 30 mV high.** The lv NMOS mirror under the OTA gained about 20 % of current between 0.35 V and 0.8 V of drain voltage even at 2 um length, so the OTA output carried a systematic offset. M8 is now cascoded by M8C from a stacked diode M7C, so it sees the drain voltage of M7.
+
+**The bank could charge towards vdd in sleep.** This was finding S1. With the OTA and bias off, nothing held vref, and the pass device's leakage could take the bank near 1 V over a long sleep, which the buffer cannot sink before ready. MDIS now discharges vref to vss while en is low. The `wake_charged` bench sleeps for 2 us starting with the bank at vdd; at tt it woke in 1.608 us with vref never above 0.8 V.
+
+**The bias leaked 1 uA at ff_hot in power-down.** With its gate at vss but its drain at vdd, the 1 um MN2 of the beta multiplier still leaked through the resistor. The resistor's foot now opens in power-down through MNF.
+
+## Whole converter
+
+**Every co-simulated bench failed its operating point.** With smp low at power-up, the top plates and both bootstrap capacitors connect only to capacitors and off devices. Gmin and source stepping failed, and the transient operating point ended in NaN on every node. A 1 Tohm shunt on every node (`.option rshunt=1e12`) is set in the co-simulated benches and in `adc_tt`. It stands in for junction leakage, and moves a held top plate by under 1 uV in a conversion.
+
+**The DAC clipped short of full scale.** This was finding S5. Bits 5 and 3 (40 units) track the input on their bottom plates, so input and DAC scale alike with the top-plate parasitic. On the schematic that parasitic is near 14 units against the 87 fF (about 40 units) budgeted for layout, so the gain is 0.95 and full scale reaches about ±0.84 V. The `transitions` bench at tt read 985 and 38 at ±0.78 V, within 0.46 LSB of the line through the DC set's ends (row `full_scale`). The gain should come close to 1 once the extracted parasitic is in.
+
+## Comparator
+
+**Offset moves with common mode.** This was finding S2. In the `comparator_offset` bench with 30 mismatch samples at tt, the offset sigma was 2.75 mV, and one sample's offset spread over common modes 0 to 0.4 V ranged from 0 to 6.56 mV with a sigma of 1.76 mV. The row `cmp_offset_drift` asks for 0.78 mV, so it is missed and stands on the pending list. This run is the first recorded attempt. The spread comes from the latch and reset devices, whose offset reaches the input divided by a pre-amplifier gain that changes with the pair's overdrive as the common mode falls.
