@@ -37,6 +37,12 @@ xpd_pin pd pd_line bench_vdd vss sg13g2_buf_2
 xadc vinp vinn vrefin clk pd dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 + dvalid ready vdd vss sar_adc
 
+* Top plates and bootstrap capacitors float in power-down, so a 1 Tohm shunt on every
+* node stands in for junction leakage to give an operating point. The shunts on the
+* macro's nodes draw a few nA from vsupply.
+.option rshunt=1e12
+.ic v(xadc.xcore.xswitch_p.bottom)=0 v(xadc.xcore.xswitch_n.bottom)=0
+
 .control
 set num_threads=1
 save vdd i(vsupply)

@@ -38,4 +38,12 @@ Each entry is a failure met while building rutwake-sar, with what caused it and 
 
 ## Comparator
 
-**Offset moves with common mode.** This was finding S2. In the `comparator_offset` bench with 30 mismatch samples at tt, the offset sigma was 2.75 mV, and one sample's offset spread over common modes 0 to 0.4 V ranged from 0 to 6.56 mV with a sigma of 1.76 mV. The row `cmp_offset_drift` asks for 0.78 mV, so it is missed and stands on the pending list. This run is the first recorded attempt. The spread comes from the latch and reset devices, whose offset reaches the input divided by a pre-amplifier gain that changes with the pair's overdrive as the common mode falls.
+**Offset moves with common mode.** This was finding S2. The row `cmp_offset_drift` takes one mismatch sample's offset at common modes 0 to 0.4 V and judges the sigma of its spread over 30 samples against 0.78 mV. Every attempt below is a `signoff sim signoff/rutwake_sar.toml comparator_offset --corner tt --samples 30` run on the schematic, with the same seeds.
+
+| Attempt | Change | Offset sigma | Spread sigma | capture_ns at ss_cold |
+|---|---|---|---|---|
+| 1 | design as committed | 2.75 mV | 1.76 mV | 3.24 ns at 0.45 V |
+| 2 | latch pair M3 and M4 at 6 um by 1 um | 2.53 mV | 1.45 mV | 3.58 ns, over 3.3 ns |
+| 3 | latch pair M3 and M4 at 3 um by 1 um | 2.48 mV | 1.49 mV | 3.47 ns, over 3.3 ns |
+
+A run with the input pair at 0.3 um length gave 2.08 mV and 1.72 mV, so the pair itself is not the cause. The offsets of one sample keep their sign and grow as the common mode falls, with a sigma of 2.71 mV at 0.4 V and 5.09 mV at 0 V. To find the source, we put a 5 mV step in series with one gate at a time on the nominal models. The step on M1 moved the offset by 4.92 mV at every common mode, while the step on M3 moved it by 1.33 mV at 0.4 V and 3.98 mV at 0 V, and the step on M7 by 0.86 mV and 1.80 mV. Near 0 V the pair has little headroom left when dip and din reach the latch's trip point, so the pre-amplifier's gain falls and every mismatch after it is referred to the input about three times larger. Larger latch devices cut the spread only by a fifth and pushed the capture time at ss_cold past its 3.3 ns row, so the committed design keeps attempt 1 and the row stays on the pending list at 1.76 mV. A real fix needs the gain held up at low common mode, or the background offset calibration planned for later.
