@@ -102,4 +102,4 @@ Second review
      - With 87 fF of top-plate parasitic the DAC reaches only ±0.74 V, so inputs near the ±0.8 V full scale clip.
      - serious
      - While tracking, DAC units about equal to the parasitic (bits 5 and 3, 40 units) sample the input on their bottom plates, so input and DAC scale alike.
-     - ``transitions`` bench, row ``full_scale`` (±0.78 V judged against the line through the DC set's ends), and row ``capture_ns`` at 0.45 V common mode.
+     - ``transitions`` bench, row ``full_scale`` (codes at ±0.78 V judged against the line through the DC set's ends), ``full_scale`` bench, row ``full_scale_transition`` (code transitions near ±0.78 V, free of quantization), and row ``capture_ns`` at 0.45 V common mode.

@@ -42,3 +42,48 @@ def error_beyond_fit_lsb(fit_inputs, fit_codes, inputs, codes):
     if inputs.size == 0 or inputs.shape != codes.shape:
         raise RecordError(f"{inputs.size} further inputs with {codes.size} codes")
     return float(np.max(np.abs(codes - (offset + gain * inputs))))
+
+
+def code_transitions(levels, codes):
+    """Input at which each code is first reached on a rising staircase, midway between the two levels that straddle it."""
+    levels = np.asarray(levels, dtype=float)
+    codes = np.asarray(codes, dtype=int)
+    if levels.shape != codes.shape or levels.size < 2:
+        raise RecordError(f"a staircase needs at least two levels with one code each, got {levels.size} levels and {codes.size} codes")
+    if np.any(np.diff(levels) <= 0):
+        raise RecordError("the staircase's levels do not rise")
+    transitions = {}
+    for index in range(1, levels.size):
+        middle = (levels[index - 1] + levels[index]) / 2
+        for code in range(codes[:index].max() + 1, codes[index] + 1):
+            transitions.setdefault(code, middle)
+    if not transitions:
+        raise RecordError(f"the staircase from {levels[0]:.5f} to {levels[-1]:.5f} V reads {codes[0]} throughout, so it holds no transition; a converter clipped there reads one code")
+    return transitions
+
+
+def nearest_transition(levels, codes):
+    transitions = code_transitions(levels, codes)
+    middle = (levels[0] + levels[-1]) / 2
+    code = min(transitions, key=lambda code: abs(transitions[code] - middle))
+    return code, transitions[code]
+
+
+def transition_error_lsb(fit_staircases, judged_staircases):
+    """Largest departure of the judged transitions from the line through one transition of each fit staircase, in LSB.
+
+    Transition levels carry no quantization error, so a code that merely sits at the
+    edge of its step does not read as a departure, as a single code would.
+    """
+    if len(fit_staircases) != 2 or not judged_staircases:
+        raise RecordError(f"{len(fit_staircases)} fit staircases and {len(judged_staircases)} judged ones, where two and at least one belong")
+    (low_code, low_input), (high_code, high_input) = sorted(nearest_transition(*staircase) for staircase in fit_staircases)
+    if high_code == low_code or high_input <= low_input:
+        raise RecordError("the two fit staircases share their transition, so they give no gain")
+    lsb = (high_input - low_input) / (high_code - low_code)
+    worst = 0.0
+    for staircase in judged_staircases:
+        for code, level in code_transitions(*staircase).items():
+            expected = low_input + (code - low_code) * lsb
+            worst = max(worst, abs(level - expected) / lsb)
+    return worst

@@ -1,7 +1,14 @@
 import numpy as np
 import pytest
 
-from measure.code_error import RecordError, code_error_lsb, endpoint_fit, error_beyond_fit_lsb
+from measure.code_error import (
+    RecordError,
+    code_error_lsb,
+    code_transitions,
+    endpoint_fit,
+    error_beyond_fit_lsb,
+    transition_error_lsb,
+)
 
 LSB = 0.8 / 512
 
@@ -104,3 +111,59 @@ def test_missing_full_scale_codes_are_refused():
     inputs = exact_inputs()
     with pytest.raises(RecordError, match="further inputs"):
         error_beyond_fit_lsb(inputs, ideal_codes(inputs), full_scale_inputs(), [12])
+
+
+def staircase(center, codes_of, steps=8, step=0.35e-3):
+    levels = center + (np.arange(steps) - (steps - 1) / 2) * step
+    return levels, codes_of(levels)
+
+
+def quantizer(gain=1.0, offset=0.0):
+    return lambda levels: np.floor(512 + offset + gain * np.asarray(levels) / LSB).astype(int)
+
+
+def ends_and_full_scale(codes_of):
+    return [staircase(-0.72, codes_of), staircase(0.72, codes_of)], [staircase(-0.78, codes_of), staircase(0.78, codes_of)]
+
+
+def test_transition_is_placed_midway_between_its_levels():
+    levels = np.array([0.0, 1.0, 2.0, 3.0]) * 1e-3
+    assert code_transitions(levels, [10, 10, 11, 13]) == {11: pytest.approx(1.5e-3), 12: pytest.approx(2.5e-3), 13: pytest.approx(2.5e-3)}
+
+
+def test_ideal_transitions_lie_on_the_line():
+    fit, judged = ends_and_full_scale(quantizer())
+    assert transition_error_lsb(fit, judged) < 0.25
+
+
+def test_gain_and_offset_leave_transitions_on_the_line():
+    fit, judged = ends_and_full_scale(quantizer(gain=0.95, offset=-3.4))
+    assert transition_error_lsb(fit, judged) < 0.25
+
+
+@pytest.mark.parametrize("low_shift, high_shift", [(0, 3), (-3, 0), (2, -3), (-3, 2)])
+def test_shifted_full_scale_transition_is_reported_in_lsb(low_shift, high_shift):
+    ideal = quantizer()
+    fit = [staircase(-0.72, ideal), staircase(0.72, ideal)]
+    judged = [staircase(-0.78 - low_shift * LSB, lambda levels: ideal(levels + low_shift * LSB)),
+              staircase(0.78 - high_shift * LSB, lambda levels: ideal(levels + high_shift * LSB))]
+    assert transition_error_lsb(fit, judged) == pytest.approx(3.0, abs=0.25)
+
+
+def test_clipped_staircase_is_refused():
+    fit, judged = ends_and_full_scale(quantizer())
+    clipped = (judged[1][0], np.full(8, 1023))
+    with pytest.raises(RecordError, match="holds no transition"):
+        transition_error_lsb(fit, [judged[0], clipped])
+
+
+def test_falling_levels_are_refused():
+    levels, codes = staircase(0.72, quantizer())
+    with pytest.raises(RecordError, match="do not rise"):
+        code_transitions(levels[::-1], codes[::-1])
+
+
+def test_reversed_sign_gives_no_gain():
+    fit, judged = ends_and_full_scale(lambda levels: 1023 - quantizer()(levels))
+    with pytest.raises(RecordError):
+        transition_error_lsb(fit, judged)

@@ -10,7 +10,9 @@ Each entry is a failure met while building rutwake-sar, with what caused it and 
 
 **Yosys put an inverter on the reset of every flip-flop.** The kit's flip-flop resets on a low input, and Yosys inverted pd separately for each register, on a net with no stated drive. The RTL now drives reset_n from one sg13g2_inv_4 and the registers take it directly.
 
-**The controller on transistors was too slow for CI.** With 58 flip-flops, `adc_tt` spent about 1.9 s of CPU a simulated nanosecond. Each decision is now held in a cross-coupled pair of kit gates rather than in flip-flops, and the netlist has 41 flip-flops. KLU and a relative tolerance of 1e-3 are set in `adc_tt` alone, giving about 0.7 s a nanosecond. KLU is not set globally, because it breaks the `.noise` analysis of `comparator_noise`.
+**The controller on transistors was too slow for CI.** With 58 flip-flops, `adc_tt` spent about 1.9 s of CPU a simulated nanosecond. Each decision is now held in a cross-coupled pair of kit gates rather than in flip-flops, and the netlist has 41 flip-flops. KLU and a relative tolerance of 1e-3 are set in `adc_tt` alone, giving about 0.7 s a nanosecond. KLU is not set globally, because it breaks the `.noise` analysis of `comparator_noise`. On the 8-core machine of the latest `signoff run`, with seven other runs sharing it, `adc_tt` had not finished after the 45 minutes it then had, and function_tt gave no value. We ran the first 400 ns of its deck at tt in five variants while the cores were shared: as committed it took 428 s, with the default sparse solver 518 s, with trapezoidal integration 421 s, and with the time step capped at 250 ps and 1 ns instead of the 100 ps print step 392 s and 368 s. None of these changes was taken, since the largest saving is 14 % and would need the step check of finding R6 redone. `adc_tt` now has 90 minutes, the longer limit for this bench alone that the architecture's risk table plans.
+
+**A 10 ps step on the transistor controller did not finish.** Finding R6 asks that one conversion give the same code at 100 ps and 10 ps steps. With the controller on transistors and KLU, a 10 ps run of `adc_tt` stopped with "timestep too small" at 481 ns, after 1751 s of CPU, before the first conversion. The step check was therefore made on the co-simulated `adc_dc` deck at tt, whose analog part is the same sar_core, run to 1.63 us with `tran 10p`. Its first conversion, the -0.72 V level, read 74, as it does in the 100 ps run of `signoff run`, with dvalid 2.4 ps apart in the two runs. The 10 ps run took 820 s of wall time while the full `signoff run` shared the cores. Only this one conversion was compared, and the controller on transistors has no 10 ps result.
 
 **A late decision could set both sides of a bit.** This was finding S3 of the second review. Each bit now has one cross-coupled latch, and the timeout enters it as a forced 0, so plate drive and dout come from the same single result. The `transitions` bench converts inputs 0.05 mV above the 512 and 768 transitions. At tt it read 512 and 755 with a fitted error of 0.47 LSB (row `transition_error`).
 
@@ -35,6 +37,8 @@ Each entry is a failure met while building rutwake-sar, with what caused it and 
 **Every co-simulated bench failed its operating point.** With smp low at power-up, the top plates and both bootstrap capacitors connect only to capacitors and off devices. Gmin and source stepping failed, and the transient operating point ended in NaN on every node. A 1 Tohm shunt on every node (`.option rshunt=1e12`) is set in the co-simulated benches and in `adc_tt`. It stands in for junction leakage, and moves a held top plate by under 1 uV in a conversion.
 
 **The DAC clipped short of full scale.** This was finding S5. Bits 5 and 3 (40 units) track the input on their bottom plates, so input and DAC scale alike with the top-plate parasitic. On the schematic that parasitic is near 14 units against the 87 fF (about 40 units) budgeted for layout, so the gain is 0.95 and full scale reaches about ±0.84 V. The `transitions` bench at tt read 985 and 38 at ±0.78 V, within 0.46 LSB of the line through the DC set's ends (row `full_scale`). The gain should come close to 1 once the extracted parasitic is in.
+
+**Full scale read 1.25 LSB low at ff_hot.** The `transitions` bench at ff_hot read 982 at +0.78 V where the line through its codes at ±0.72 V gives 983.25, against the 1 LSB of row `full_scale`. At tt and ss_cold the same row read 0.458 and 0.625 LSB. To tell a bent transfer curve from the quantization of single codes, we converted 16-level staircases 0.4 mV apart around -0.78, -0.72, +0.72 and +0.78 V on copies of the ff_hot `transitions` deck. The 946 to 947 and 76 to 77 transitions sit at +720.0 and -720.0 mV, so both ends of the fit lie on the edge of a step and read half an LSB high, and the line through the transitions near ±0.72 V puts the 982 to 983 transition within 0.04 LSB of where it was found. The converter does not clip at ff_hot; a single code carries up to half an LSB of quantization, and a line through two more codes adds up to about half an LSB again, so row `full_scale` can miss by chance at any corner. Its limit stays, and it stays on the pending list at ff_hot. The `full_scale` bench now converts eight levels 0.35 mV apart around each of the four inputs and judges the transitions near ±0.78 V against the line through those near ±0.72 V (row `full_scale_transition`). Run alone with `signoff sim` at each corner, it gave 0.09, 0.01 and 0.268 LSB at tt, ss_cold and ff_hot.
 
 ## Comparator
 
