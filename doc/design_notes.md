@@ -10,7 +10,7 @@ Each entry is a failure met while building rutwake-sar, with what caused it and 
 
 **Yosys put an inverter on the reset of every flip-flop.** The kit's flip-flop resets on a low input, and Yosys inverted pd separately for each register, on a net with no stated drive. The RTL now drives reset_n from one sg13g2_inv_4 and the registers take it directly.
 
-**The controller on transistors was too slow for CI.** With 58 flip-flops, `adc_tt` spent about 1.9 s of CPU a simulated nanosecond. Each decision is now held in a cross-coupled pair of kit gates rather than in flip-flops, and the netlist has 41 flip-flops. KLU and a relative tolerance of 1e-3 are set in `adc_tt` alone, giving about 0.7 s a nanosecond. KLU is not set globally, because it breaks the `.noise` analysis of `comparator_noise`. On the 8-core machine of the latest `signoff run`, with seven other runs sharing it, `adc_tt` had not finished after the 45 minutes it then had, and function_tt gave no value. We ran the first 400 ns of its deck at tt in five variants while the cores were shared: as committed it took 428 s, with the default sparse solver 518 s, with trapezoidal integration 421 s, and with the time step capped at 250 ps and 1 ns instead of the 100 ps print step 392 s and 368 s. None of these changes was taken, since the largest saving is 14 % and would need the step check of finding R6 redone. `adc_tt` now has 90 minutes, the longer limit for this bench alone that the architecture's risk table plans.
+**The controller on transistors was too slow for CI.** With 58 flip-flops, `adc_tt` spent about 1.9 s of CPU a simulated nanosecond. Each decision is now held in a cross-coupled pair of kit gates rather than in flip-flops, and the netlist has 41 flip-flops. KLU and a relative tolerance of 1e-3 are set in `adc_tt` alone, giving about 0.7 s a nanosecond. KLU is not set globally, because it breaks the `.noise` analysis of `comparator_noise`. On the 8-core machine of the latest `signoff run`, with seven other runs sharing it, `adc_tt` had not finished after the 45 minutes it then had, and function_tt gave no value. We ran the first 400 ns of its deck at tt in five variants while the cores were shared: as committed it took 428 s, with the default sparse solver 518 s, with trapezoidal integration 421 s, and with the time step capped at 250 ps and 1 ns instead of the 100 ps print step 392 s and 368 s. None of these changes was taken, since the largest saving is 14 % and would need the step check of finding R6 redone. `adc_tt` now has 90 minutes, the longer limit for this bench alone that the architecture's risk table plans. Run alone with `signoff sim` at tt, with one other ngspice run on the machine, it took 2928 s. A copy of its deck whose first 229 wake-count edges came at four times the pin rate, which saves 1068.75 ns of simulated time, took 2797 s, so the time goes into the clock edges rather than the quiet spans between them. Its first two codes read 70 and 198 where the deck as committed reads 74 and 199, because the reference had 440 ns instead of 1.5 us to settle after en. It was not taken.
 
 **A 10 ps step on the transistor controller did not finish.** Finding R6 asks that one conversion give the same code at 100 ps and 10 ps steps. With the controller on transistors and KLU, a 10 ps run of `adc_tt` stopped with "timestep too small" at 481 ns, after 1751 s of CPU, before the first conversion. The step check was therefore made on the co-simulated `adc_dc` deck at tt, whose analog part is the same sar_core, run to 1.63 us with `tran 10p`. Its first conversion, the -0.72 V level, read 74, as it does in the 100 ps run of `signoff run`, with dvalid 2.4 ps apart in the two runs. The 10 ps run took 820 s of wall time while the full `signoff run` shared the cores. Only this one conversion was compared, and the controller on transistors has no 10 ps result.
 
