@@ -32,18 +32,18 @@ After pd falls, en rises two clock periods later, the reference buffer and bias 
 
 All figures come from the schematic, with junction areas on every device and estimated wire loads, and none from an extracted layout yet. Each was printed by the run named in the last column. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 125 C).
 
-Unless the last column says otherwise, a figure was printed by one `signoff run signoff/rutwake_sar.toml` on 8 cores. The comparator rows give the worst of the five common modes, `ref_pm` the worst of its three loads, and the two mismatch rows the sigma over 30 samples at tt, where the specification judges them.
+Every figure below was printed by one `signoff run signoff/rutwake_sar.toml`, the one that `.ci/run` made on a clean clone on 8 cores. The comparator rows give the worst of their common modes, `ref_pm` the worst of its three loads, and the two mismatch rows the sigma over 30 samples at tt, where the specification judges them.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function_tt | ≤ 2 LSB | 0.026 | | | adc_tt, controller on transistors, run alone with `signoff sim` |
-| power | ≤ 1.2 mW | 0.376 | | | adc_tt, run alone with `signoff sim` |
+| function_tt | ≤ 2 LSB | 0.026 | | | adc_tt, controller on transistors |
+| power | ≤ 1.2 mW | 0.376 | | | adc_tt |
 | dc_error | ≤ 2 LSB | 0.026 | 0.875 | 0.831 | adc_dc, controller co-simulated |
 | wake | ≤ 2 us | 1.611 | 1.611 | 1.611 | wake |
 | wake_charged | ≤ 2 us | 1.608 | 1.608 | 1.608 | wake_charged |
 | transition_error | ≤ 1 LSB | 0.470 | 0.531 | 0.697 | transitions |
 | full_scale | ≤ 1 LSB | 0.458 | 0.625 | **1.25** | transitions |
-| full_scale_transition | ≤ 1 LSB | 0.09 | 0.01 | 0.268 | full_scale, run alone with `signoff sim` |
+| full_scale_transition | ≤ 1 LSB | 0.09 | 0.01 | 0.268 | full_scale |
 | cmp_delay | ≤ 3 ns | 1.14 | 1.96 | 1.07 | comparator |
 | capture_ns | ≤ 3.3 ns | 1.76 | 3.24 | 1.46 | comparator |
 | cmp_noise | ≤ 0.6 mV | 0.319 | 0.217 | 0.470 | comparator_noise |
@@ -61,7 +61,7 @@ Figures in bold miss their limit. In the `wake` run the peak of vref was 0.35 mV
 
 The figures that are not met, and the rows not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
-`adc_tt` runs the whole macro with the controller on transistors for 2.34 us of simulated time. Run alone with `signoff sim` at tt it took 2928 s, its one ngspice thread busy throughout, and read codes 74, 199, 324, 449, 574, 699, 824 and 949 for the DC set from -0.72 to +0.72 V. It is the longest run of `signoff run`, which gives it 90 minutes, so a CI run takes at least as long as this bench.
+`adc_tt` runs the whole macro with the controller on transistors for 2.34 us of simulated time. Run alone with `signoff sim` at tt it took 2928 s, its one ngspice thread busy throughout, and read codes 74, 199, 324, 449, 574, 699, 824 and 949 for the DC set from -0.72 to +0.72 V, the same codes as in the table's run. It is the longest run of `signoff run`, which gives it 90 minutes. In the `.ci/run` behind the table, the benches of `signoff run` took 2901 s, ending with `adc_tt`, and the whole of `.ci/run` took 48 min 44 s.
 
 ## Running it
 
