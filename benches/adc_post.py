@@ -12,17 +12,13 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from measure.code_error import code_error_lsb, error_beyond_fit_lsb  # noqa: E402
-from measure.records import codes_at_strobes, deck_parameters  # noqa: E402
+from measure.records import codes_of_levels  # noqa: E402
 
 def main(levels_file, count, beyond="0"):
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     count, beyond = int(count), int(beyond)
-    inputs = deck_parameters(pathlib.Path(__file__).with_name(levels_file), [f"in{index}" for index in range(count + beyond)])
-    _, codes = codes_at_strobes(folder / "codes.txt", vdd)
-    if len(codes) < len(inputs):
-        raise SystemExit(f"{len(codes)} conversions in the record where the DC set has {len(inputs)}")
-    codes = codes[:len(inputs)]
+    inputs, codes = codes_of_levels(pathlib.Path(__file__).with_name(levels_file), count + beyond, folder / "codes.txt", vdd)
 
     for level, code in zip(inputs, codes):
         print(f"code_at_{round(level * 1e4):+d} = {code}".replace("+", "p").replace("-", "m"))

@@ -12,19 +12,15 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from measure.code_error import nearest_transition, transition_error_lsb  # noqa: E402
-from measure.records import codes_at_strobes, deck_parameters  # noqa: E402
+from measure.records import codes_of_levels  # noqa: E402
 
 
 def main(levels_file, steps):
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     steps = int(steps)
-    path = pathlib.Path(__file__).with_name(levels_file)
     count = 4 * steps
-    levels = deck_parameters(path, [f"in{index}" for index in range(count)])
-    _, codes = codes_at_strobes(folder / "codes.txt", vdd)
-    if len(codes) < count:
-        raise SystemExit(f"{len(codes)} conversions in the record where the staircases have {count}")
+    levels, codes = codes_of_levels(pathlib.Path(__file__).with_name(levels_file), count, folder / "codes.txt", vdd)
     staircases = [(levels[start:start + steps], codes[start:start + steps]) for start in range(0, count, steps)]
 
     for staircase in staircases:

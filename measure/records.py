@@ -63,3 +63,12 @@ def deck_parameters(path, names):
     if missing:
         raise RecordError(f"{path} defines no {', '.join(missing)}")
     return [found[name] for name in names]
+
+
+def codes_of_levels(levels_path, count, record, vdd):
+    """Levels in0 onwards of an include file, with the first code of the record for each."""
+    levels = deck_parameters(levels_path, [f"in{index}" for index in range(count)])
+    _, codes = codes_at_strobes(record, vdd)
+    if len(codes) < count:
+        raise RecordError(f"{len(codes)} conversions in {record} where {levels_path} has {count} levels")
+    return levels, codes[:count]

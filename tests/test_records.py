@@ -3,7 +3,7 @@ import pathlib
 import pytest
 
 from measure.code_error import RecordError
-from measure.records import codes_at_strobes, deck_parameters
+from measure.records import codes_at_strobes, codes_of_levels, deck_parameters
 
 CASES = pathlib.Path(__file__).parent / "cases"
 BENCHES = pathlib.Path(__file__).parents[1] / "benches"
@@ -39,3 +39,13 @@ def test_dc_set_levels_are_read_from_the_bench():
 def test_missing_level_is_named():
     with pytest.raises(RecordError, match="in9"):
         deck_parameters(BENCHES / "dc_inputs.inc", ["in0", "in9"])
+
+
+def test_levels_are_paired_with_their_codes():
+    levels, codes = codes_of_levels(BENCHES / "dc_inputs.inc", 8, CASES / "record_dc_set.txt", 1.2)
+    assert levels[0] == -0.72 and list(codes) == [77, 201, 325, 449, 574, 698, 822, 946]
+
+
+def test_record_short_of_its_levels_is_refused():
+    with pytest.raises(RecordError, match="8 conversions"):
+        codes_of_levels(BENCHES / "full_scale_inputs.inc", 32, CASES / "record_dc_set.txt", 1.2)
