@@ -1,10 +1,30 @@
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIG := signoff/rutwake_sar.toml
 CTRL := build/ctrl
+LAYOUT := build/layout
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all sim test pytest signoff clean
+.PHONY: all layout plots sim test pytest signoff clean
 
-all: design/sar_cdac.spice benches/full_scale_inputs.inc $(CTRL)/sar_ctrl.spice $(CTRL)/sar_ctrl.vvp
+all: design/sar_cdac.spice benches/full_scale_inputs.inc $(CTRL)/sar_ctrl.spice $(CTRL)/sar_ctrl.vvp layout
+
+layout: $(LAYOUT)/sar_bootstrap.gds
+
+# The isolbox size must equal Xisolation's l and w in design/sar_bootstrap.spice.
+$(LAYOUT)/isolbox.gds: layout/isolbox.py
+	mkdir -p $(LAYOUT)
+	$(PYTHON) layout/isolbox.py 10u 6u $@
+
+$(LAYOUT)/sar_bootstrap.gds: layout/sar_bootstrap.tcl $(LAYOUT)/isolbox.gds
+	rm -f $@
+	$(MAGIC) layout/sar_bootstrap.tcl > $(LAYOUT)/sar_bootstrap.log 2>&1
+	test -s $@
+
+plots: doc/sar_bootstrap_layout.png
+
+doc/sar_bootstrap_layout.png: $(LAYOUT)/sar_bootstrap.gds layout/plot.py
+	$(PYTHON) layout/plot.py $< $@
 
 design/sar_cdac.spice: design/gen_cdac.py
 	python3 design/gen_cdac.py

@@ -16,7 +16,7 @@ XMswitch vout gate vin bottom sg13_lv_nmos w=1.4u l=0.13u ng=2 as=0.476p ad=0.26
 * settles after a full-scale step, so the gate never gets more than vdd above vout.
 XCboost top bottom cap_cmim w=12u l=12u $ 218 fF, 12 to 15 times the load on the gate node
 XMinput bottom gate vin bottom sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ bottom plate time constant about 1.3 ns
-Xisolation bottom vdd vss isolbox l=8u w=6u $ deep n-well around the four devices on the bottom plate
+Xisolation bottom vdd vss isolbox l=10u w=6u $ deep n-well around the four devices on the bottom plate and their tie, long enough for nBuLay to enclose them by 1.24 um
 XMreset bottom hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ plate falls with the gate at hold start
 XMkeep bottom hold_late vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ sinks the charge sharing current as the gate rises
 XMcharge top gate vdd top sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ recharges the capacitor within the 81 ns hold
@@ -44,10 +44,5 @@ XMdelay3p delay3 delay2 vdd vdd sg13_lv_pmos w=0.3u l=0.25u ng=1 as=0.102p ad=0.
 XMdelay3n delay3 delay2 vss vss sg13_lv_nmos w=0.15u l=0.25u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMdelay4p hold_late delay3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ drives the large Mkeep gate
 XMdelay4n hold_late delay3 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-
-* wire loads
-XCgate gate vss cparasitic c=3f
-XCtop top vss cparasitic c=3f
-XCbottom bottom vss cparasitic c=4f
 
 .ends sar_bootstrap

@@ -24,6 +24,18 @@ Each entry is a failure met while building rutwake-sar, with what caused it and 
 
 **On-resistance is about 600 ohm, not the 150 ohm of the architecture table.** The switch width is set by leakage into the held plate at ff_hot, where the input swings to the other end of the range during the hold (finding S4). At 1.4 um the `switch` bench gives a hold error of 0.082 LSB at ff_hot, under the 0.1 LSB row, and an on-resistance of 602, 804 and 616 ohm at tt, ss_cold and ff_hot. Tracking settles with a time constant near 0.8 ns against 18.75 ns of tracking, so the higher value costs no settling error. The flatness row is met at every corner.
 
+**The kit's generators broke the spacing rules on narrow devices.** With their default vias, sg13g2::sg13_lv_nmos_draw and sg13_lv_pmos_draw put the Metal2 of source and drain 0.055 um from the gate contact's Metal2 on every device under about 0.5 um wide (M2.b, V1.b), left the Metal1 of a 0.3 um device 0.16 um from the gate contact (M1.b) and under the minimum Metal1 area (M1.d), and drew the two gate contacts of the two-finger switch 0.08 um apart. layout/sar_bootstrap.tcl now turns the generator's source and drain vias off and draws its own below each device on a Metal1 extension, moves the gate contact 0.1 um further out (gate_to_polycont 0.32), and joins the switch's gate contacts with conn_gates.
+
+**The isolated well was too small for its devices.** The kit's rule nmosi.b asks nBuLay to enclose every active area in the isolated well by 1.24 um, which leaves 5.28 um of an 8 um isolbox for the cascode, the switch, the input device, the follower and the well tie in one row. They need about 6.6 um, so the isolbox is 10 um by 6 um, and Xisolation in the schematic follows the drawing.
+
+**The capacitor's top plate was open.** Magic fills a TopVia1 area with 0.42 um cuts 0.1 um inside its edge, so the first 0.6 um area held none, and a Via4 painted over the same spot replaced the TopVia1 anyway, because both contacts have an image on the Metal5 plane. The island now has a 0.8 um TopVia1 area with the Via4 beside it.
+
+**Tcl divides whole numbers as whole numbers.** The input device's length of 1 um is written as the integer 1, so `$l / 2` gave 0 and the device was placed over the switch (Cnt.b). Every half length in the script divides by 2.0.
+
+**The drawn switch couples its input to the held plate.** In the first arrangement the drain stub of the switch ran down between its two source stubs to neighbouring vin and vout tracks. Magic found 1.91 fF between vin and vout, and the switch bench gave a hold error of 0.79 LSB at tt, against 0.083 LSB on the schematic at ff_hot (`signoff sim signoff/sar_bootstrap.toml switch --schematic --corner ff_hot`). The sources now join on a short Metal3 strap inside the well, only the input device's source runs down to the vin track, and vin and vout sit at opposite ends of the track stack. That leaves 0.76 fF, mostly between the Metal1 of the drain and its two neighbouring sources and their vias, and a hold error of 0.32, 0.53 and 0.42 LSB at tt, ss_cold and ff_hot. These figures come from a signoff run on a scratch copy of the configuration whose schematic lacks the Xisolation line, since signoff cannot extract the isolbox (below), so the well's junctions are missing from them. The row hold_error (0.1 LSB) will fail once the drawn switch is simulated at the top level. Bringing the drain out on the side of the gate, or a single-finger switch with one source beside the drain, are the next things to try.
+
+**signoff cannot check or extract the isolation well.** The isolbox is drawn by the kit's KLayout PCell (layout/isolbox.py) and read into Magic read-only, since Magic's generators draw nBuLay and its NWell ring but not the Recog.diode marker and text that the kit's LVS deck needs to find the device. `signoff run signoff/sar_bootstrap.toml` then reports for lvs "in the schematic, Xisolation uses isolbox, which is neither a defined subcircuit nor a device of the kit", and for pex "Magic can't extract the isolbox of sar_bootstrap: name the project's own netlist as its 'extracted'", so ron_flatness gets no value. With the Xisolation line taken out of a scratch copy of the schematic, the same layout passes signoff's DRC and LVS and extracts 78.9 fF of wiring, and the switch bench gives ron_flatness of 3.1, 5.7 and 3.3 % at tt, ss_cold and ff_hot on that extraction.
+
 ## Reference buffer and bias
 
 **vref sat 30 mV high.** The lv NMOS mirror under the OTA gained about 20 % of current between 0.35 V and 0.8 V of drain voltage even at 2 um length, so the OTA output carried a systematic offset. M8 is now cascoded by M8C from a stacked diode M7C, so it sees the drain voltage of M7.
