@@ -1,11 +1,13 @@
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIG := signoff/rutwake_sar.toml
+CONFIGS := $(CONFIG) signoff/sar_bootstrap.toml signoff/sar_comparator.toml
+DRAWN := sar_bootstrap
 CTRL := build/ctrl
 LAYOUT := build/layout
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layout plots sim test pytest signoff clean
+.PHONY: all layout plots rules sim test pytest signoff crossings clean
 
 all: design/sar_cdac.spice benches/full_scale_inputs.inc $(CTRL)/sar_ctrl.spice $(CTRL)/sar_ctrl.vvp layout
 
@@ -49,10 +51,17 @@ sim: all
 pytest:
 	python3 -m pytest -q tests
 
-signoff: all
-	signoff run $(CONFIG)
+rules: layout
+	python3 -m measure.layout_rules $(DRAWN:%=$(LAYOUT)/%.gds)
 
-test: all pytest signoff
+# Every configuration runs even when an earlier one fails, so CI shows them all.
+signoff: all
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+test: all pytest rules signoff
+
+crossings: all
+	crossings/run.sh
 
 clean:
 	rm -rf build
