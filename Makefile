@@ -7,7 +7,7 @@ LAYOUT := build/layout
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layout plots rules sim test pytest signoff crossings clean
+.PHONY: all layout plots rules sim test pytest signoff crossings mismatch clean
 
 all: design/sar_cdac.spice benches/full_scale_inputs.inc $(CTRL)/sar_ctrl.spice $(CTRL)/sar_ctrl.vvp layout
 
@@ -62,6 +62,9 @@ test: all pytest rules signoff
 
 crossings: all
 	crossings/run.sh
+
+mismatch: all
+	signoff sim crossings/crossings.toml adc_dc --corner tt --samples 5 --out build/crossings/mismatch
 
 clean:
 	rm -rf build
