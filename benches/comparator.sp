@@ -14,13 +14,16 @@ vss vss 0 0
 vclock clock_source 0 pulse(0 {vdd} 1.5n 50p 50p 3.5n 20n)
 vsample sample 0 pulse({vdd} 0 1n 50p 50p 20n 40n)
 vactive active 0 {vdd}
+* The bit latch's clear, as the controller gives it: high from the start, so the operating point
+* holds both bits low, and released 0.65 ns before the fire.
+vclear clear 0 pulse({vdd} 0 0.8n 50p 50p 20n 40n)
 
 * One decision slot. Each input is a top plate (1.09 pF array, 60 fF of switch and wiring)
 * sampled through 50 ohm and an NMOS switch, which opens 0.5 ns before the fire and leaves
 * the plate floating, so kickback lands on it as in the converter. The outputs drive the
 * controller's capture path of kit cells: capture buffer, request gate, the bit's cross-coupled
-* latch and its plate driver.
-.subckt decision_slot source_p source_n clock_source sample active outp outn drive_p drive_n vdd vss
+* latch, cleared before the fire, and its plate driver.
+.subckt decision_slot source_p source_n clock_source sample active clear outp outn drive_p drive_n vdd vss
 xclock clk clock_source vdd vss sg13g2_buf_2
 rsource_p source_p switch_p 50
 rsource_n source_n switch_n 50
@@ -39,8 +42,8 @@ xrequest_p request_p decision_p active active vdd vss sg13g2_and3_1
 xrequest_n request_n decision_n active active vdd vss sg13g2_and3_1
 xkeep_p hold_p request_p bit_p vdd vss sg13g2_nor2_1
 xkeep_n hold_n request_n bit_n vdd vss sg13g2_nor2_1
-xlatch_p bit_p vss bit_n hold_p vdd vss sg13g2_nor3_1
-xlatch_n bit_n vss bit_p hold_n vdd vss sg13g2_nor3_1
+xlatch_p bit_p clear bit_n hold_p vdd vss sg13g2_nor3_1
+xlatch_n bit_n clear bit_p hold_n vdd vss sg13g2_nor3_1
 xdrive_p drive_p bit_p vdd vss sg13g2_buf_2
 xdrive_n drive_n bit_n vdd vss sg13g2_buf_2
 xload_p drive_p vss cparasitic c=30f $ MSB driver gates and wire
@@ -52,8 +55,8 @@ vplus_p plus_p 0 {vcm+vdiff/2}
 vplus_n plus_n 0 {vcm-vdiff/2}
 vminus_p minus_p 0 {vcm-vdiff/2}
 vminus_n minus_n 0 {vcm+vdiff/2}
-xplus plus_p plus_n clock_source sample active outp_plus outn_plus drive_p_plus drive_n_plus vdd vss decision_slot
-xminus minus_p minus_n clock_source sample active outp_minus outn_minus drive_p_minus drive_n_minus vdd vss decision_slot
+xplus plus_p plus_n clock_source sample active clear outp_plus outn_plus drive_p_plus drive_n_plus vdd vss decision_slot
+xminus minus_p minus_n clock_source sample active clear outp_minus outn_minus drive_p_minus drive_n_minus vdd vss decision_slot
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-sar_comparator input offset and its change over common mode
+sar_comparator input offset, its spread over common mode and its signed step from 0 V to 0.4 V
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -71,8 +71,14 @@ end
 let offset_mv = offsets[0]
 let sweep = offsets[1,5]
 let offset_drift_mv = maximum(sweep) - minimum(sweep)
+* The signed step from 0 V to 0.4 V: the MSB decides near 0.43 V and the last bits near 0 V, so
+* this step widens or narrows the codes beside mid-scale, and a fixed trim cannot remove it.
+let offset_step_mv = offsets[5] - offsets[1]
 echo "offset_mv = $&offset_mv"
 echo "offset_drift_mv = $&offset_drift_mv"
+echo "offset_step_mv = $&offset_step_mv"
+* each level's offset, for pairs other than 0 V and 0.4 V (not a figure)
+echo "offsets from 0 V to 0.4 V common mode (mV): $&sweep"
 .endc
 
 .end

@@ -87,7 +87,7 @@ Second review
      - The MSB is decided near 0.43 V common mode and the last bits near 0.03 V, so an offset that moves with common mode puts a step in the transfer curve that a fixed offset would not.
      - serious
      - The offset is measured at five common modes in each mismatch sample and its spread is budgeted.
-     - ``comparator_offset`` prints ``offset_drift_mv``, row ``cmp_offset_drift``, which is still missed and stands on the pending list. The model's offset against common mode is pending with the model.
+     - ``comparator_offset`` prints ``offset_drift_mv``, row ``cmp_offset_drift``, and the signed ``offset_step_mv`` (0.4 V minus 0 V), row ``cmp_offset_step`` (finding T2); both are met on the schematic since the second stage fires at an NMOS threshold (finding T1). The model's offset against common mode is pending with the model.
    * - S3
      - A decision arriving at the timeout edge could set the bit's P latch while the timeout set its N latch, so the plates did not move differentially and the code lost 256 LSB.
      - serious

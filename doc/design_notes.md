@@ -42,12 +42,25 @@ Each entry is a failure met while building rutwake-sar, with what caused it and 
 
 ## Comparator
 
-**Offset moves with common mode.** This was finding S2. The row `cmp_offset_drift` takes one mismatch sample's offset at common modes 0 to 0.4 V and judges the sigma of its spread over 30 samples against 0.78 mV. Every attempt below is a `signoff sim signoff/rutwake_sar.toml comparator_offset --corner tt --samples 30` run on the schematic, with the same seeds.
+**Second stage fires at an NMOS threshold.** This was finding T1. The first design's latch (PMOS M7 and M8 gated by din and dip, NMOS tail) regenerated only when dip and din approached vdd - |Vtp|. At 0 V common mode the pair's source sits near 0.64 V, so the drains had to climb past the pair's saturation limit (about its gate plus |Vtp|), the pre-amplifier gain collapsed before the latch decided, and every mismatch after the pair reached the input about three times larger: offset sigma 2.75 mV at 0.4 V and 5.17 mV at 0 V, signed step 0.4 V minus 0 V with a sigma of 2.83 mV, and capture_ns 3.24 ns at ss_cold and 0.45 V. Three attempts on the first design's latch pair M3 and M4 (6 um and 3 um by 1 um) cut the spread row only from 1.76 mV to 1.45 mV and pushed capture_ns past 3.3 ns. The second stage is now StrongARM-like: lp and ln are precharged to vdd in reset by MP1 and MP2, the cross-coupled NMOS M3 and M4 sit on NMOS inputs M7 (gate din) and M8 (gate dip), and PMOS M5 and M6 restore the losing side. Nothing conducts until dip and din pass about an NMOS threshold, where the pair is still saturated at 0 V common mode, and after the decision no current flows. MT2 is gone. A 5 mV step in series with one gate at a time (nominal models, tt) moves the input offset by 4.92 mV for M1 at every common mode, by 1.33 mV at 0 V and 1.02 mV at 0.4 V for M7, by about 0.2 mV for M3 and by nothing measurable for M5: the pre-amplifier gain seen by the second stage is about 4 at 0 V and 5 at 0.4 V, so the threshold difference of M7 and M8 sets the step. They were therefore made 2.4 um2 each (8 um by 0.3 um).
 
-| Attempt | Change | Offset sigma | Spread sigma | capture_ns at ss_cold |
+**Sizes that met the ss_cold capture and the noise together.** With the first stage unchanged (a0 below) the capture at ss_cold and 0.45 V was 2.74 ns: at that common mode the tail MT1 is in triode with about 0.1 V across it, and its resistance sets the pair current. MT1 at 1.5 um fixes that, but at 0 V it is saturated and passes 1.5 times the current, which shortens the integration window at ff_hot. The pair went from 16 um to 20 um (gm/Id at the larger current; input capacitance 17 fF in reset and 22 fF while evaluating, under 25 fF) and the integration capacitors from 20 fF to 24 fF. Each design iteration below is a `signoff sim signoff/rutwake_sar.toml comparator_offset --corner tt --samples 30` run on the schematic with the same seeds; the step row was met from the first one, so these are not the three recorded attempts the rule allows for a miss.
+
+| Design | Change | Offset sigma | Step sigma | capture_ns at ss_cold |
 |---|---|---|---|---|
-| 1 | design as committed | 2.75 mV | 1.76 mV | 3.24 ns at 0.45 V |
-| 2 | latch pair M3 and M4 at 6 um by 1 um | 2.53 mV | 1.45 mV | 3.58 ns, over 3.3 ns |
-| 3 | latch pair M3 and M4 at 3 um by 1 um | 2.48 mV | 1.49 mV | 3.47 ns, over 3.3 ns |
+| first design | PMOS-gated latch | 2.75 mV | 2.83 mV | 3.24 ns at 0.45 V |
+| a0 | NMOS-input second stage, first stage as before, M7 and M8 4 um by 0.25 um | 2.17 mV | 0.49 mV | 2.74 ns at 0.45 V |
+| d2 | MT1 1.5 um, pair 20 um, 24 fF | 2.18 mV | 0.55 mV | 2.66 ns at 0.45 V |
+| f4 | M7 and M8 6 um by 0.4 um | 2.23 mV | 0.40 mV | 2.65 ns at 0.45 V |
+| f3 | M7 and M8 8 um by 0.3 um, 20 fF | 2.22 mV | 0.37 mV | 2.43 ns at 0.45 V |
+| committed | f3 with 24 fF, MR and MP 1.5 um | 2.23 mV | 0.36 mV | 2.55 ns at 0.45 V |
 
-A run with the input pair at 0.3 um length gave 2.08 mV and 1.72 mV, so the pair itself is not the cause. The offsets of one sample keep their sign and grow as the common mode falls, with a sigma of 2.71 mV at 0.4 V and 5.09 mV at 0 V. To find the source, we put a 5 mV step in series with one gate at a time on the nominal models. The step on M1 moved the offset by 4.92 mV at every common mode, while the step on M3 moved it by 1.33 mV at 0.4 V and 3.98 mV at 0 V, and the step on M7 by 0.86 mV and 1.80 mV. Near 0 V the pair has little headroom left when dip and din reach the latch's trip point, so the pre-amplifier's gain falls and every mismatch after it is referred to the input about three times larger. Larger latch devices cut the spread only by a fifth and pushed the capture time at ss_cold past its 3.3 ns row, so the committed design keeps attempt 1 and the row stays on the pending list at 1.76 mV. A real fix needs the gain held up at low common mode, or the background offset calibration planned for later.
+The committed design's offset sigma is 2.47, 2.40, 2.36, 2.31 and 2.23 mV at 0, 0.1, 0.2, 0.3 and 0.4 V. A copy of the offset bench at 0, 0.03, 0.23, 0.4 and 0.43 V (same seeds) gives step sigmas of 0.41 mV for 0.43 V against 0 V, 0.39 mV for 0.43 V against 0.03 V (the MSB against the last decision), 0.19 mV for 0.23 V against 0.03 V (the second decision against the last) and 0.23 mV for 0.43 V against 0.23 V. The second decision's common mode is therefore not a worse pair; the worst is the MSB's own, 0.41 mV at 0.43 V, which the 0.4 V row reads as 0.36 mV.
+
+**The noise estimate's window and the latch's kickback.** comparator_noise ends its window at the largest din - dip before the decision. In this topology the latch couples back onto dip and din through the gate-drain capacitance of M7 and M8 as sp and sn fall, and that kick can make a later, larger maximum than the end of the pair's own integration. Some sizes moved the estimate only through this: M5 and M6 at 2 um read 0.40 mV at ff_hot and 0 V, where a window ended at the first maximum of din - dip gave 0.48 to 0.55 mV. Sizes were chosen on the first-maximum estimate (an analysis copy of the bench under build/, not committed), which is the more pessimistic one: for the committed design it gives at most 0.41 mV (tt, 0 V), 0.38 mV at ff_hot and 0.27 mV at ss_cold, against 0.28, 0.33 and 0.20 mV from the bench.
+
+**Reset.** The larger M7, M8 and capacitors raised the outputs' reset at ss_cold to 0.44 ns: lp is precharged while M7 and M3 still conduct, until MR1 and MR2 have emptied dip and din. MR1, MR2, MP1 and MP2 at 1.5 um bring it to 0.35 ns.
+
+**Converter.** adc_dc at tt reads 75, 199, 324, 449, 574, 699, 824 and 948 (code_error_lsb 0.706) against 74 ... 949 (0.026) with the first comparator, which this worktree reproduces. The six inner codes are unchanged and the two end codes each move one code inward, a gain 0.2 % lower that the end-point fit removes; the 0.706 LSB is the rounding of the end codes. With the pair at 16 um in the new design the ends move to 76 and 947, so the change comes with the new second stage, and the wider pair's larger input capacitance takes back part of it. One decision followed by reset leaves -0.03 % of the plate difference on the floating plates (first design -0.025 %), too small to explain it; the cause is open, and the model's fit of the top-plate parasitic should be checked against it.
+
+**Energy.** A decision at 160 MHz with alternating 1 mV inputs draws 345 fJ at 0.4 V and 382 fJ at 0 V at tt (first design 344 and 351 fJ), 280 to 320 fJ at ss_cold and 433 to 472 fJ at ff_hot, or 36 to 38 uW at tt for ten decisions a conversion at 10 MS/s. A decision that follows a reset of 3.25 ns is 26 to 100 ps faster than the first one from the operating point, because sp and sn have not fully recharged, and the same for either sign of the previous decision.
