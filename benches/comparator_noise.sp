@@ -10,8 +10,7 @@ sar_comparator input-referred noise, pre-amplifier estimate
 * ngspice has no periodic noise analysis and its devices are silent in transient, so noise_mv is an estimate from .noise.
 
 * The clocked copy resolves +1 mV once and gives the integration window: from dip and din
-* leaving ground to the peak of their difference, after which the pair leaves saturation or the
-* latch takes over. The biased copy has clk high and dip, din held through noiseless inductors
+* leaving ground to the first peak of their difference, after which the latch takes over. The biased copy has clk high and dip, din held through noiseless inductors
 * at half the level they reach at that peak. Its input noise is integrated from 10 kHz (the bin
 * of a 1024-point record at 10 MS/s) to 1/(2 Tint), the noise bandwidth of an integrator.
 
@@ -59,7 +58,17 @@ let difference = v(xclocked.din) - v(xclocked.dip)
 meas tran fire when v(clock)=half rise=1
 meas tran decision when v(clocked_outp)=half rise=1
 meas tran start when common=start_level rise=1
-meas tran peak max difference from=$&fire to=$&decision
+* The window ends at the first peak of the difference. The latch kicks back onto dip and din
+* through the second stage's inputs and can make a later, larger peak, which would stretch the
+* window and understate the noise.
+let slope = deriv(difference)
+meas tran growing when difference=0.3e-3 rise=1
+meas tran first_top when slope=0 fall=1 from=$&growing
+let window_end = first_top
+if window_end > decision
+  let window_end = decision
+end
+meas tran peak max difference from=$&fire to=$&window_end
 let peak_level = 0.98*peak
 meas tran peak_time when difference=peak_level rise=1
 meas tran peak_common find common at=$&peak_time
