@@ -1,12 +1,4 @@
-* Double-tail dynamic comparator: a PMOS input pair integrating onto dip and din, and a
-* StrongARM-like second stage whose NMOS inputs, gated by dip and din, discharge a
-* cross-coupled latch precharged to vdd. The second stage fires as dip and din pass about
-* an NMOS threshold, so the input pair is still saturated at 0 V common mode when the
-* latch takes over (finding T1).
-*
-* clk low (reset): dip and din held at vss, lp and ln precharged to vdd, outputs low.
-* clk high: the pair charges dip and din; the side whose gate is lower charges faster.
-* inp > inn makes din rise faster, M7 pulls sp and lp down first and outp rises.
+* Double-tail dynamic comparator, PMOS input pair and an NMOS-fired latch
 
 .subckt sar_comparator inp inn clk outp outn vdd vss
 

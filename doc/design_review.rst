@@ -103,3 +103,63 @@ Second review
      - serious
      - While tracking, DAC units about equal to the parasitic (bits 5 and 3, 40 units) sample the input on their bottom plates, so input and DAC scale alike.
      - ``transitions`` bench, row ``full_scale`` (codes at ±0.78 V judged against the line through the DC set's ends), ``full_scale`` bench, row ``full_scale_transition`` (code transitions near ±0.78 V, free of quantization), and row ``capture_ns`` at 0.45 V common mode.
+
+Review of the first landing
+---------------------------
+
+The landed design was run again on a clean clone, its comparator waveforms were taken at ss_cold, and one co-simulated deck was timed at two tolerances, which gave T1 to T5. A further reading of the revised plan and the landed netlists gave U1 to U4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The comparator's regenerative stage fired only when dip and din came near vdd − abs(Vtp). At ss_cold and 0 V common mode the pair then left saturation before the latch decided, its gain collapsed, and the offset grew from 2.7 mV sigma at 0.4 V to 5.1 mV at 0 V, while capture_ns at 0.45 V was 3.24 of 3.3 ns.
+     - serious
+     - NMOS devices gated by dip and din discharge the latch, so it fires near an NMOS threshold and the pair stays saturated at 0 V.
+     - ``comparator`` bench, rows ``cmp_delay`` and ``capture_ns`` at every corner and common mode; ``comparator_offset``, row ``cmp_offset_step``.
+   * - T2
+     - Row ``cmp_offset_drift`` takes the sigma of each sample's range of offset over common mode. A range is never negative, so samples that all stepped by 3 mV would read 0.
+     - serious
+     - A row on the signed step, one sample's offset at 0.4 V minus its offset at 0 V, with a sigma of at most 0.78 mV. The old row stays.
+     - ``comparator_offset`` with 30 samples, row ``cmp_offset_step``.
+   * - T3
+     - The comparator bench's bit latch had its clear tied low, so its start state was the operating point's choice, and in 3 of 15 runs it started set and gave no capture time.
+     - moderate
+     - The clear is pulsed before the fire in every bench that holds a latch.
+     - ``comparator`` bench in both configurations that run it.
+   * - T4
+     - The sign-off used 4.36 CPU-hours, which two cores cannot finish inside CI's 120 minutes.
+     - serious
+     - Relative tolerance per deck where a run at both tolerances gives the same figures, one co-simulated bench per circuit state, and transients no longer than their figures need.
+     - CI prints the sum of its run times.
+   * - T5
+     - Power-down current is 8.22 µA at ff_hot against the 2 µA stretch row, 6.5 µA of it in the controller's kit cells.
+     - moderate
+     - The controller's supply is switched off in power-down, with clamps on its outputs and a held reset.
+     - ``pd_current``, pending until sar_power is built.
+   * - U1
+     - The model plan sampled the input on the top plates only, while the DAC also samples it on the 40 tracking units, which puts the model about 36 codes off at ±0.72 V.
+     - serious
+     - The model samples on the tracking units and steps them to vref, and takes the top-plate parasitic from a block run.
+     - ``model`` bench, row ``model_agreement``, pending until the model is built.
+   * - U2
+     - With the model and its fault at their real cost the sign-off would reach 140 to 150 CPU-minutes.
+     - moderate
+     - The model is budgeted at its real cost, ``pd_current`` runs with KLU and a relaxed tolerance, and the wake bench ends two codes after its figure.
+     - CI's CPU sum.
+   * - U3
+     - A controller header sized for the edge peaks leaks 2.2 to 4.5 µA when off at ff_hot.
+     - moderate
+     - The header is sized for the average current, with MOS capacitance on the switched supply for the edges.
+     - ``pd_current`` with the switched supply printed, pending until sar_power is built.
+   * - U4
+     - At a relative tolerance of 1e-3 a top plate converges only to about 0.43 mV, more than the 0.05 mV by which a transition input clears its transition.
+     - moderate
+     - A deck that resolves less than an LSB keeps 1e-4 unless a run at both tolerances gives the same figures at tt and ff_hot.
+     - Tolerance comparison recorded in the design notes.
