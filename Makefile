@@ -4,13 +4,13 @@ CTRL := build/ctrl
 
 .PHONY: all sim test pytest signoff clean
 
-all: design/sar_cdac.spice benches/full_scale_inputs.inc $(CTRL)/sar_ctrl.spice $(CTRL)/sar_ctrl.vvp
+all: design/sar_cdac.spice benches/adc_dc_inputs.inc $(CTRL)/sar_ctrl.spice $(CTRL)/sar_ctrl.vvp
 
 design/sar_cdac.spice: design/gen_cdac.py
 	python3 design/gen_cdac.py
 
-benches/full_scale_inputs.inc: benches/gen_full_scale_inputs.py
-	python3 benches/gen_full_scale_inputs.py
+benches/adc_dc_inputs.inc: benches/gen_adc_dc_inputs.py benches/dc_inputs.inc
+	python3 benches/gen_adc_dc_inputs.py
 
 $(CTRL)/sar_ctrl_syn.v: rtl/sar_ctrl.sv rtl/synth.tcl
 	mkdir -p $(CTRL)

@@ -1,21 +1,26 @@
-adc_dc: DC set through sar_core with the controller co-simulated
+adc_dc: DC set, inputs near transitions and full-scale staircases through sar_core, controller co-simulated
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .param vdd=1.2 vref=0.8 vcm=0.4
 
 .include cosim_core.inc
-.include dc_inputs.inc
+.include adc_dc_inputs.inc
+
+* The inputs near transitions and the staircases resolve less than an LSB, and at
+* reltol 1e-3 four staircase codes moved at tt, so the header's 1e-4 stays and only
+* KLU is added.
+.options klu
 
 vpower_down pd_source 0 pwl(0 0 1n {vdd} 10n {vdd} 10.03n 0)
 
-* The bank starts charged here; the wake bench starts it discharged.
+* The bank starts charged here; the wake bench starts it at vdd and empties it in sleep.
 .ic v(xcore.vref)=0.8
 
 .control
 set num_threads=1
-save dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xcore.vref
-tran 100p 2.34u
+save dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+tran 100p 5.93u
 wrdata codes.txt dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 .endc
 .end

@@ -14,6 +14,10 @@ pd_current: the whole macro in power-down with the clock running at its pin
 .include $ROOT/build/ctrl/sar_ctrl.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* A relative tolerance of 1e-3, as in adc_tt. KLU is left out, because with it the
+* operating point found a singular matrix in the unpowered controller.
+.options reltol=1e-3
+
 * supplies
 * The bench's own cells sit on a supply of their own, so vsupply carries the macro alone.
 vsupply vdd 0 {vdd}

@@ -1,24 +1,30 @@
-wake: power-down release with the bank discharged, +90 % of full scale, controller co-simulated
+wake: a 2 us sleep that starts with the bank at vdd, then release at +90 % of full scale, controller co-simulated
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.param vdd=1.2 vref=0.8 vcm=0.4 bank_start=0 input=0.72
+.param vdd=1.2 vref=0.8 vcm=0.4 input=0.72
 
 .include cosim_core.inc
+
+* KLU is left out: with it the operating point found a singular matrix at ff_hot.
+.options reltol=1e-3
 
 vinput_p source_p 0 {vcm+input/2}
 vinput_n source_n 0 {vcm-input/2}
 rinput_p source_p vinp 50
 rinput_n source_n vinn 50
 
-* Power-down is released at 10 ns.
-vpower_down pd_source 0 pwl(0 0 1n {vdd} 10n {vdd} 10.03n 0)
-.ic v(xcore.vref)={bank_start}
+* MDIS empties the bank from vdd during the sleep, so the release at 2 us is the
+* discharged-bank wake, and the post script prints vref at release to show it.
+vpower_down pd_source 0 pwl(0 0 1n {vdd} 2u {vdd} 2.00003u 0)
+.ic v(xcore.vref)={vdd}
 
+* The run ends two codes after the first code after ready, the earliest that the
+* wake figure can be judged on.
 .control
 set num_threads=1
 save dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xcore.vref
-tran 100p 3.5u
+tran 100p 3.82u
 wrdata codes.txt dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 wrdata vref.txt xcore.vref
 .endc

@@ -1,4 +1,4 @@
-"""Wake-up time, vref's peak and the codes after ready, from a wake bench's records.
+"""Wake-up time, vref at release and its peak after, and the codes after ready, from the wake bench's records.
 
 The argument is the time of the power-down release in seconds.
 """
@@ -22,12 +22,14 @@ def main(release):
     times, codes = codes_at_strobes(folder / "codes.txt", vdd)
     reference = read_wrdata(folder / "vref.txt", 1)
 
-    awake = reference[:, -1] > float(release)
+    release = float(release)
+    awake = reference[:, -1] > release
+    print(f"vref_release_mv = {np.interp(release, reference[:, -1], reference[:, 0]) * 1e3:.3f}")
     print(f"vref_peak_mv = {(reference[awake, 0].max() - vref) * 1e3:.2f}")
     print(f"vref_final_v = {reference[-1, 0]:.4f}")
     for code in codes:
         print(f"code_after_ready = {code}")
-    print(f"wake_us = {(wake_time(times, codes) - float(release)) * 1e6:.3f}")
+    print(f"wake_us = {(wake_time(times, codes) - release) * 1e6:.3f}")
 
 
 if __name__ == "__main__":

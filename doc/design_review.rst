@@ -24,7 +24,7 @@ First review
      - A timed-out decision recorded 0 and moved no plate, so an input just above code 768 converted to 512.
      - serious
      - A missing decision is forced to 0 at the next rising edge and pulls the N side like a real 0, costing at most 1 LSB.
-     - ``transitions`` bench, row ``transition_error`` (inputs 0.05 mV above the 512 and 768 transitions, within 1 LSB after the two-point fit).
+     - ``adc_dc`` bench, row ``transition_error`` (inputs 0.05 mV above the 512 and 768 transitions, within 1 LSB after the two-point fit).
    * - R3
      - The comparator's clock polarity was stated both ways, and one of them converts every input to 0.
      - moderate
@@ -82,7 +82,7 @@ Second review
      - Asleep at ff_hot the pass device leaks into the bank with nothing to hold vref down, so after a long sleep vref sits near 1 V and the buffer cannot pull it back before ready.
      - serious
      - A switch discharges vref while en is low and opens when en rises.
-     - ``wake_charged`` bench, row ``wake_charged`` (a 2 µs sleep that starts with the bank at vdd).
+     - ``wake`` bench, rows ``wake`` and ``wake_charged`` (a 2 µs sleep that starts with the bank at vdd, with vref at release printed).
    * - S2
      - The MSB is decided near 0.43 V common mode and the last bits near 0.03 V, so an offset that moves with common mode puts a step in the transfer curve that a fixed offset would not.
      - serious
@@ -92,7 +92,7 @@ Second review
      - A decision arriving at the timeout edge could set the bit's P latch while the timeout set its N latch, so the plates did not move differentially and the code lost 256 LSB.
      - serious
      - Each bit's P and N latches are one cross-coupled pair, each side blocked once the other holds, and the forced 0 enters the same pair, so plate drive and dout both come from its single result.
-     - ``transitions`` bench; the controller's self-checking bench is pending.
+     - ``adc_dc`` bench, row ``transition_error``; the controller's self-checking bench is pending.
    * - S4
      - The held top plate leaks through the off switch while the input swings to the other end of the range, which no bench and not the model carried.
      - moderate
@@ -102,4 +102,4 @@ Second review
      - With 87 fF of top-plate parasitic the DAC reaches only ±0.74 V, so inputs near the ±0.8 V full scale clip.
      - serious
      - While tracking, DAC units about equal to the parasitic (bits 5 and 3, 40 units) sample the input on their bottom plates, so input and DAC scale alike.
-     - ``transitions`` bench, row ``full_scale`` (codes at ±0.78 V judged against the line through the DC set's ends), ``full_scale`` bench, row ``full_scale_transition`` (code transitions near ±0.78 V, free of quantization), and row ``capture_ns`` at 0.45 V common mode.
+     - ``adc_dc`` bench, rows ``full_scale`` (codes at ±0.78 V judged against the line through the DC set's ends) and ``full_scale_transition`` (code transitions near ±0.78 V, free of quantization), and row ``capture_ns`` at 0.45 V common mode.

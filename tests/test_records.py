@@ -48,4 +48,4 @@ def test_levels_are_paired_with_their_codes():
 
 def test_record_short_of_its_levels_is_refused():
     with pytest.raises(RecordError, match="8 conversions"):
-        codes_of_levels(BENCHES / "full_scale_inputs.inc", 32, CASES / "record_dc_set.txt", 1.2)
+        codes_of_levels(BENCHES / "adc_dc_inputs.inc", 44, CASES / "record_dc_set.txt", 1.2)

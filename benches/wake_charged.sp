@@ -1,25 +1,0 @@
-wake_charged: a 2 us sleep that starts with the bank at vdd, then release, controller co-simulated
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.param vdd=1.2 vref=0.8 vcm=0.4 input=0.72
-
-.include cosim_core.inc
-
-vinput_p source_p 0 {vcm+input/2}
-vinput_n source_n 0 {vcm-input/2}
-rinput_p source_p vinp 50
-rinput_n source_n vinn 50
-
-* Power-down is released at 2 us.
-vpower_down pd_source 0 pwl(0 0 1n {vdd} 2u {vdd} 2.00003u 0)
-.ic v(xcore.vref)={vdd}
-
-.control
-set num_threads=1
-save dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xcore.vref
-tran 100p 5.5u
-wrdata codes.txt dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-wrdata vref.txt xcore.vref
-.endc
-.end

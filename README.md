@@ -57,6 +57,8 @@ Every figure below was printed by one `signoff run signoff/rutwake_sar.toml`, th
 | bias_level | ≥ 1 uA | 9.10 | 5.72 | 14.9 | startup |
 | pd_current (stretch) | ≤ 2 uA | **2.28** | 1.01 | **8.22** | pd_current |
 
+Since that run the `transitions` and `full_scale` benches have merged into `adc_dc`, and `wake_charged` into `wake`, which now sleeps 2 us from a bank at vdd before its release. The figures of the merged benches at each corner, and their cost, are in doc/design_notes.md under Sign-off cost until the next full run replaces this table.
+
 Figures in bold miss their limit. In the `wake` run the peak of vref was 0.35 mV below, 2.65 mV below and 2.47 mV above 0.8 V at tt, ss_cold and ff_hot, and the first codes after ready were 949, 951 and 947 for an input of +0.72 V. The rows sndr, model_agreement, ctrl_bench, ctrl_reset, flow_setup, flow_hold and flow_drc have no bench yet.
 
 The figures that are not met, and the rows not built yet, are listed with their reasons in signoff/pending, which CI prints.

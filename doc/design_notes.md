@@ -28,7 +28,7 @@ Each entry is a failure met while building rutwake-sar, with what caused it and 
 
 **vref sat 30 mV high.** The lv NMOS mirror under the OTA gained about 20 % of current between 0.35 V and 0.8 V of drain voltage even at 2 um length, so the OTA output carried a systematic offset. M8 is now cascoded by M8C from a stacked diode M7C, so it sees the drain voltage of M7.
 
-**The bank could charge towards vdd in sleep.** This was finding S1. With the OTA and bias off, nothing held vref, and the pass device's leakage could take the bank near 1 V over a long sleep, which the buffer cannot sink before ready. MDIS now discharges vref to vss while en is low. The `wake_charged` bench sleeps for 2 us starting with the bank at vdd; at tt it woke in 1.608 us with vref never above 0.8 V.
+**The bank could charge towards vdd in sleep.** This was finding S1. With the OTA and bias off, nothing held vref, and the pass device's leakage could take the bank near 1 V over a long sleep, which the buffer cannot sink before ready. MDIS now discharges vref to vss while en is low. The `wake_charged` bench, since merged into `wake`, slept for 2 us starting with the bank at vdd; at tt it woke in 1.608 us with vref never above 0.8 V.
 
 **The bias leaked 1 uA at ff_hot in power-down.** With its gate at vss but its drain at vdd, the 1 um MN2 of the beta multiplier still leaked through the resistor. The resistor's foot now opens in power-down through MNF.
 
@@ -51,3 +51,74 @@ Each entry is a failure met while building rutwake-sar, with what caused it and 
 | 3 | latch pair M3 and M4 at 3 um by 1 um | 2.48 mV | 1.49 mV | 3.47 ns, over 3.3 ns |
 
 A run with the input pair at 0.3 um length gave 2.08 mV and 1.72 mV, so the pair itself is not the cause. The offsets of one sample keep their sign and grow as the common mode falls, with a sigma of 2.71 mV at 0.4 V and 5.09 mV at 0 V. To find the source, we put a 5 mV step in series with one gate at a time on the nominal models. The step on M1 moved the offset by 4.92 mV at every common mode, while the step on M3 moved it by 1.33 mV at 0.4 V and 3.98 mV at 0 V, and the step on M7 by 0.86 mV and 1.80 mV. Near 0 V the pair has little headroom left when dip and din reach the latch's trip point, so the pre-amplifier's gain falls and every mismatch after it is referred to the input about three times larger. Larger latch devices cut the spread only by a fifth and pushed the capture time at ss_cold past its 3.3 ns row, so the committed design keeps attempt 1 and the row stays on the pending list at 1.76 mV. A real fix needs the gain held up at low common mode, or the background offset calibration planned for later.
+
+## Sign-off cost
+
+**The sign-off took 4.36 CPU-hours.** This was finding T4. Five co-simulated benches (adc_dc, transitions, full_scale, wake and wake_charged) each repeated the 1.5 us wake count before their first code, all at the header's reltol of 1e-4, and pd_current ran the controller on transistors at 1e-4. The co-simulated benches are now one per circuit state. `adc_dc` converts the DC set, the two inputs 0.05 mV above the 512 and 768 transitions, the two inputs at ±0.78 V and the four staircases after one wake count, 44 codes in all. Its levels are typed out by benches/gen_adc_dc_inputs.py, which takes the DC set from dc_inputs.inc unchanged, and benches/adc_dc_post.py prints the figures of rows dc_error, transition_error (`transition_code_error_lsb`, since `code_error_lsb` belongs to the DC set), full_scale and full_scale_transition. `wake` starts with the bank at vdd, lets MDIS empty it during a 2 us sleep, and covers rows wake and wake_charged. The spans now end shortly after the last code a figure uses.
+
+| Bench | Before | Now | What was shortened |
+|---|---|---|---|
+| adc_dc | three decks of 2.34, 2.14 and 4.74 us, three wake counts | one deck of 5.93 us, one wake count | the two repeated wake counts and the repeated ends of the DC set; the run ends 9 ns after the strobe of its 44th code |
+| wake | 3.5 us from a discharged bank, and 5.5 us from a bank at vdd | one deck of 3.82 us from a bank at vdd | the 10 ns release and its wake count, and all codes after the third one after ready; the run ends 12 ns after that code's strobe |
+| pd_current | 300 ns | 300 ns | nothing, since the figure averages the 16 periods from 200 to 300 ns |
+
+The wake bench ends two codes after its figure, so measure/wake.py now takes the settled code as the median of the last three codes and refuses a record whose last three codes span more than 1 LSB. A drift of 1 LSB a frame is refused. A slower drift, such as the bleed of an overshoot in finding R4, is not seen by the wake figure alone, and vref's peak above 0.8 V is printed beside it for that reason.
+
+The sleep stays at 2 us. In the tt run vref fell below 1 mV 0.73 us after the sleep began and below 10 uV after 1.41 us, and the bench prints vref at release (`vref_release_mv`): 0.006, 0.006 and 0.024 mV at tt, ss_cold and ff_hot, so the wake starts from a discharged bank at every corner.
+
+**Staircase codes moved at reltol 1e-3.** This was finding U4. We ran the merged deck with KLU at reltol 1e-3 and at 1e-4 at tt and ff_hot (`signoff sim signoff/rutwake_sar.toml adc_dc` for 1e-3, and hand runs of the deck it wrote with only the tolerance changed for 1e-4), on the schematic. At ff_hot all 44 codes agreed. At tt four staircase codes moved by one, at -778.775, -720.875, +720.875 and +778.775 mV, and full_scale_transition read 0.239 LSB against 0.090 LSB, 0.15 LSB apart where the comparison allows 0.05 LSB. A top plate near 0.43 V converges only to about 0.43 mV at 1e-3, more than the 0.35 mV step of a staircase. `adc_dc` therefore keeps the header's 1e-4 and takes KLU alone, and its step check of the first conversion at 1e-4 (under Controller) still holds.
+
+| Figure | tt 1e-3 | tt 1e-4 | ff_hot 1e-3 | ff_hot 1e-4 |
+|---|---|---|---|---|
+| DC set codes | 74 199 324 449 574 699 824 949 | same | 77 201 325 449 574 698 823 947 | same |
+| codes at +0.05 mV and +400.05 mV | 512 755 | same | 512 753 | same |
+| codes at +0.78 V and -0.78 V | 985 38 | same | 983 40 | same |
+| staircase codes that differ | 4 of 32 | | none of 32 | |
+| code_error_lsb | 0.026 | 0.026 | 0.831 | 0.831 |
+| transition_code_error_lsb | 0.470 | 0.470 | 0.697 | 0.697 |
+| full_scale_error_lsb | 0.458 | 0.458 | 0.750 | 0.750 |
+| transition_error_lsb | 0.239 | 0.090 | 0.268 | 0.268 |
+| CPU minutes | 11.53 | 20.66 | 11.28 | 19.91 |
+
+**The merged deck first stopped one code short.** Its first runs ended at 5.91 us and held 43 conversions, so the post script refused the record. The end had been taken from a first strobe near 1.60 us, but dvalid first rises at 1.6198 us, so the 44th code is read at 5.9208 us. The deck now runs to 5.93 us.
+
+**KLU could not find the operating point of the power-down decks.** With KLU, pd_current at tt and wake at ff_hot at reltol 1e-4 stopped in the operating point with a singular matrix (at the controller's decision latches and the bias's nf node), and gmin and source stepping failed. The default solver finds both. KLU gains only about 7 %, so wake and pd_current take reltol 1e-3 alone. `adc_dc`, which starts awake, found its operating point with KLU at all three corners.
+
+The wake bench was compared at both tolerances without KLU, and pd_current likewise; the 1e-3 runs are `signoff sim` runs of the committed decks and the 1e-4 runs hand runs of the decks they wrote. The wake figures agree exactly, and vref's peak within 0.1 uV.
+
+| Figure | tt 1e-3 | tt 1e-4 | ff_hot 1e-3 | ff_hot 1e-4 |
+|---|---|---|---|---|
+| wake_us | 1.608 | 1.608 | 1.608 | 1.608 |
+| codes after ready | 949 949 949 | 949 949 949 | 947 947 947 | 947 947 947 |
+| vref_peak_mv | 0.04 | 0.04 | 2.47 | 2.47 |
+| vref_release_mv | 0.006 | 0.006 | 0.024 | 0.024 |
+| CPU minutes | 4.25 | 6.93 | 4.14 | 6.70 |
+
+| Figure | tt 1e-3 | tt 1e-4 | ff_hot 1e-3 | ff_hot 1e-4 |
+|---|---|---|---|---|
+| ipd_ua at 125 C | 2.244 | 2.285 | 8.217 | 8.219 |
+| CPU minutes | 3.24 | 4.64 | 2.77 | 4.87 |
+
+Row full_scale now reads 0.458, 0.625 and 0.750 LSB at tt, ss_cold and ff_hot, and it has left the pending list. At ff_hot the code at +0.78 V is 983 where the old `transitions` bench read 982, one code across the step edge that the entry on full scale above describes. The input converted before it is now +400.05 mV rather than +0.72 V; we did not trace the difference further. The row can still miss by the quantization of single codes, as that entry says, and full_scale_transition (0.090, 0.010 and 0.268 LSB) judges the same ends without it.
+
+ipd_ua reads 0.04 uA (1.8 %) lower at 1e-3 at tt, and 0.002 uA lower at ff_hot. Both runs miss the 2 uA stretch row at tt by more than ten times that difference, so pd_current takes 1e-3. Once sar_power brings the figure near 2 uA, a result within a few percent of the limit should be repeated at 1e-4.
+
+These are the figures and costs of the final decks, each from `signoff sim signoff/rutwake_sar.toml BENCH --corner C` on the schematic, except the adc_dc runs at tt and ff_hot, which are the 1e-4 hand runs above of the deck that signoff wrote, differing from the committed deck only in stating reltol=1e-4 beside KLU where the header already sets it. CPU minutes are each run folder's birth to its newest file, on the shared 8-core machine with other runs beside them.
+
+| Bench | Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| adc_dc | code_error_lsb (dc_error) | 0.026 | 0.875 | 0.831 |
+| adc_dc | transition_code_error_lsb (transition_error) | 0.470 | 0.469 | 0.697 |
+| adc_dc | full_scale_error_lsb (full_scale) | 0.458 | 0.625 | 0.750 |
+| adc_dc | transition_error_lsb (full_scale_transition) | 0.090 | 0.010 | 0.268 |
+| adc_dc | CPU minutes | 20.66 | 20.75 | 19.91 |
+| wake | wake_us (wake, wake_charged) | 1.608 | 1.608 | 1.608 |
+| wake | vref_release_mv | 0.006 | 0.006 | 0.024 |
+| wake | vref_peak_mv | 0.04 | -1.79 | 2.47 |
+| wake | codes after ready | 949 949 949 | 951 951 951 | 947 947 947 |
+| wake | CPU minutes | 4.25 | 4.10 | 4.14 |
+| pd_current | ipd_ua at 125 C | 2.244 | 1.014 | 8.216 |
+| pd_current | CPU minutes | 3.24 | 3.00 | 2.77 |
+
+These benches now cost 82.8 CPU minutes, against 198 minutes for the same rows in the clean-clone CI run (adc_dc, transitions, full_scale, wake, wake_charged and pd_current). With 46 minutes for adc_tt and about 18 for the small benches, the projected sum of `signoff run` is about 147 minutes, over the 120-minute budget. adc_dc at reltol 1e-4 is 61 of them. Keeping the staircases and the inputs near transitions at 1e-4 costs about 27 minutes over the three corners against 1e-3, and that is the largest lever still open. No run comes near the 55-minute cap; `minutes` is 50 for adc_dc and 15 for wake and pd_current, so a run that grows past the cap fails instead of passing slowly.
+
