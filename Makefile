@@ -9,7 +9,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 
 .PHONY: all layout plots rules sim test pytest signoff crossings mismatch clean
 
-all: design/sar_cdac.spice benches/full_scale_inputs.inc $(CTRL)/sar_ctrl.spice $(CTRL)/sar_ctrl.vvp layout
+all: design/sar_cdac.spice benches/adc_dc_inputs.inc $(CTRL)/sar_ctrl.spice $(CTRL)/sar_ctrl.vvp layout
 
 layout: $(LAYOUT)/sar_bootstrap.gds
 
@@ -31,8 +31,8 @@ doc/sar_bootstrap_layout.png: $(LAYOUT)/sar_bootstrap.gds layout/plot.py
 design/sar_cdac.spice: design/gen_cdac.py
 	python3 design/gen_cdac.py
 
-benches/full_scale_inputs.inc: benches/gen_full_scale_inputs.py
-	python3 benches/gen_full_scale_inputs.py
+benches/adc_dc_inputs.inc: benches/gen_adc_dc_inputs.py benches/dc_inputs.inc
+	python3 benches/gen_adc_dc_inputs.py
 
 $(CTRL)/sar_ctrl_syn.v: rtl/sar_ctrl.sv rtl/synth.tcl
 	mkdir -p $(CTRL)
