@@ -5,11 +5,11 @@ LAYOUT := build/layout
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layout plots sim test pytest signoff clean
+.PHONY: all layout lvs-bootstrap plots sim test pytest signoff clean
 
 all: design/sar_cdac.spice benches/full_scale_inputs.inc $(CTRL)/sar_ctrl.spice $(CTRL)/sar_ctrl.vvp layout
 
-layout: $(LAYOUT)/sar_bootstrap.gds
+layout: $(LAYOUT)/sar_bootstrap.gds $(LAYOUT)/sar_bootstrap.extracted.spice
 
 # The isolbox size must equal Xisolation's l and w in design/sar_bootstrap.spice.
 $(LAYOUT)/isolbox.gds: layout/isolbox.py
@@ -20,6 +20,17 @@ $(LAYOUT)/sar_bootstrap.gds: layout/sar_bootstrap.tcl $(LAYOUT)/isolbox.gds
 	rm -f $@
 	$(MAGIC) layout/sar_bootstrap.tcl > $(LAYOUT)/sar_bootstrap.log 2>&1
 	test -s $@
+
+# signoff takes this netlist as the drawn switch's 'extracted', since Magic
+# cannot extract the isolbox.
+$(LAYOUT)/sar_bootstrap.extracted.spice: layout/extract_bootstrap.tcl $(LAYOUT)/sar_bootstrap.gds design/sar_bootstrap.spice
+	rm -f $@
+	$(MAGIC) layout/extract_bootstrap.tcl > $(LAYOUT)/extract_bootstrap.log 2>&1
+	test -s $@
+
+# The kit's KLayout LVS deck in place of signoff's, which knows no isolbox
+lvs-bootstrap: $(LAYOUT)/sar_bootstrap.gds $(LAYOUT)/sar_bootstrap.extracted.spice
+	$(PYTHON) layout/lvs_bootstrap.py
 
 plots: doc/sar_bootstrap_layout.png
 

@@ -1,20 +1,21 @@
 .subckt sar_bootstrap vin vout smp vdd vss
 
 * hold phase
-XMholdp hold smp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the gate discharge and the plate reset
-XMholdn hold smp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ balanced edges with the pmos
+XMholdp hold smp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the gate discharge and the plate reset through the drawn hold wiring
+XMholdn hold smp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ balanced edges with the pmos
 
 * sampling switch
-* The width is set by off-state leakage at ff and 125 C, not by on-resistance. At 1.4 um the switch
-* leaks about 2 nA into a held top plate with 0.7 V across it, 0.08 LSB in 80 ns, and Ron is about 600 ohm.
-XMswitch vout gate vin bottom sg13_lv_nmos w=1.4u l=0.13u ng=2 as=0.476p ad=0.266p ps=4.16u pd=2.16u $ shared drain on vout keeps its junction small
+* The width is set by off-state leakage at ff and 125 C, not by on-resistance. At 1 um the switch
+* leaks about 1.9 nA into a held top plate with 0.72 V across it, and Ron is about 800 ohm.
+* A longer channel leaks more in this kit, about 2.8 times as much at 0.2 um as at 0.13 um.
+XMswitch vout gate vin bottom sg13_lv_nmos w=1u l=0.13u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u $ contacts 0.45 um from the gate keep the drawn vin to vout coupling small
 
 * bootstrap capacitor
 * The n devices that touch the boosted gate sit in one isolated p-well, and that well is the bottom plate.
 * The body therefore follows the input during track, so Ron stays flat, and it is at vss in hold.
 * Minput is weak on purpose. The bottom plate, and the gate with it, rises more slowly than the top plate
 * settles after a full-scale step, so the gate never gets more than vdd above vout.
-XCboost top bottom cap_cmim w=12u l=12u $ 218 fF, 12 to 15 times the load on the gate node
+XCboost top bottom cap_cmim w=14u l=14u $ 296 fF, 11 to 14 times the load on the gate node as drawn
 XMinput bottom gate vin bottom sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ bottom plate time constant about 1.3 ns
 Xisolation bottom vdd vss isolbox l=10u w=6u $ deep n-well around the four devices on the bottom plate and their tie, long enough for nBuLay to enclose them by 1.24 um
 XMreset bottom hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ plate falls with the gate at hold start

@@ -27,46 +27,59 @@ set pitch 0.55
 set gate_nets {gate control smp hold hold_late delay1 delay2 delay3}
 # vin and vout stay apart: every femtofarad between them moves the held plate
 # by about 0.4 LSB over the input range.
-set diffusion_nets {vout vdd top bottom gate control middle hold hold_late delay1 delay2 delay3 vin}
+set diffusion_nets {vout vdd top bottom control middle hold hold_late delay1 delay2 delay3 vin}
+# The boosted gate has one track, with a free track beside it, since its
+# wiring takes charge from the bootstrap capacitor.
 foreach net $gate_nets index [lsearch -all $gate_nets *] {
-    dict set track g $net [expr {3.6 + $index * $pitch}]
+    dict set track g $net [expr {3.6 + ($index + ($index > 0)) * $pitch}]
 }
 foreach net $diffusion_nets index [lsearch -all $diffusion_nets *] {
     dict set track s $net [expr {-3.6 - $index * $pitch}]
 }
 
 # A terminal is a list of net, side, x and y. Side g ends on a gate track, s on
-# a diffusion track or on the tie ring of its own net, l on the switch's strap.
+# a diffusion track or on the tie ring of its own net.
 set terminals {}
 set rings {}
+set spans {}
 
-proc device {name generator w l nf x diffusions gates} {
+proc device {name generator w l x diffusions gates {contact ""}} {
     global terminals
     load $name -silent
     # Source and drain get their own vias below the device, since the
     # generator's Metal2 on them sits too close to the gate contact on narrow
     # devices, and the gate contact moves 0.1 um further out for the same reason.
-    sg13g2::${generator}_draw [dict merge [sg13g2::${generator}_defaults] \
-        [list w $w l $l nf $nf botc 0 doports 0 viasrc 0 viadrn 0 gate_to_polycont 0.32 \
-        conn_gates [expr {$nf > 1}]]]
+    set parameters [list w $w l $l botc 0 doports 0 viasrc 0 viadrn 0 gate_to_polycont 0.32]
+    if {$contact ne ""} {
+        lappend parameters gate_to_diffcont $contact
+    }
+    sg13g2::${generator}_draw [dict merge [sg13g2::${generator}_defaults] $parameters]
     load sar_bootstrap
     box values 0 0 0 0
     getcell $name child 0 0 parent $x 0
     set top [lindex [box values] 3]
 
     # a narrow device is a dogbone, whose contacts sit further from the gate
-    set space [expr {$w < 0.3 ? 0.22 : 0.19}]
-    set finger [expr {$l + 2 * $space}]
-    set first [expr {$x - $nf * $finger / 2.0}]
+    if {$contact eq ""} {
+        set contact [expr {$w < 0.3 ? 0.22 : 0.19}]
+    }
     set below [expr {-max($w, 0.3) / 2.0 - 0.5}]
-    foreach net $diffusions index [lsearch -all $diffusions *] {
-        set at [expr {$first + $index * $finger}]
+    foreach net $diffusions at [list [expr {$x - $l / 2.0 - $contact}] [expr {$x + $l / 2.0 + $contact}]] {
+        if {$net eq ""} continue
+        if {$net eq "gate"} {
+            # up to the gate track, beside the device's own gate stub
+            set low [expr {$w / 2.0 - 0.365}]
+            via via1 m1 m2 $at $low
+            rect m2 [expr {$at - 0.13}] [expr {$low - 0.15}] [expr {$at + 0.48}] [expr {$low + 0.15}]
+            lappend terminals [list gate g [expr {$at + 0.35}] $low]
+            continue
+        }
         rect m1 [expr {$at - 0.13}] $below [expr {$at + 0.13}] -0.1
         via via1 m1 m2 $at $below
         lappend terminals [list $net s $at $below]
     }
-    foreach net $gates index [lsearch -all $gates *] {
-        lappend terminals [list $net g [expr {$first + ($index + 0.5) * $finger}] [expr {$top - 0.15}]]
+    foreach net $gates {
+        lappend terminals [list $net g $x [expr {$top - 0.15}]]
     }
 }
 
@@ -87,12 +100,12 @@ foreach {name w l diffusions gates} {
     mdelay2p 0.3 0.25 {delay2 vdd} delay1
     mdelay3p 0.3 0.25 {delay3 vdd} delay2
     mdelay4p 0.8 0.13 {hold_late vdd} delay3
-    mholdp 1 0.13 {vdd hold} smp
+    mholdp 2 0.13 {vdd hold} smp
     mraise 0.5 0.13 {vdd control} smp
 } {
     set half [expr {$l / 2.0 + 0.65}]
     set x [expr {$x + $half}]
-    device $name sg13_lv_pmos $w $l 1 $x $diffusions $gates
+    device $name sg13_lv_pmos $w $l $x $diffusions $gates
     set x [expr {$x + $half}]
 }
 set pmos_right [expr {$x + 0.2}]
@@ -110,7 +123,7 @@ foreach {name w l diffusions gates} {
     mdelay2n 0.15 0.25 {delay2 vss} delay1
     mdelay3n 0.15 0.25 {delay3 vss} delay2
     mdelay4n 0.4 0.13 {hold_late vss} delay3
-    mholdn 0.5 0.13 {vss hold} smp
+    mholdn 1 0.13 {vss hold} smp
     moff 1 0.13 {middle vss} hold
     mreset 1 0.13 {vss bottom} hold
     mkeep 2.5 0.13 {bottom vss} hold_late
@@ -118,7 +131,7 @@ foreach {name w l diffusions gates} {
 } {
     set half [expr {$l / 2.0 + ($w < 0.3 ? 0.37 : 0.34)}]
     set x [expr {$x + $half}]
-    device $name sg13_lv_nmos $w $l 1 $x $diffusions $gates
+    device $name sg13_lv_nmos $w $l $x $diffusions $gates
     set x [expr {$x + $half + 0.45}]
 }
 set nmos_right [expr {$x + 0.05}]
@@ -138,36 +151,53 @@ set well_ring_bottom [expr {$well_bottom - 0.54}]
 set well_ring_top [expr {-$well_bottom + 0.54}]
 set well_right [expr {$well_left + 7.9}]
 
-set x [expr {$well_left + 0.65}]
-foreach {name w l nf diffusions gates} {
-    mcascode 2 0.13 1 {middle gate} vdd
-    mswitch 0.7 0.13 2 {vin vout vin} {gate gate}
-    minput 0.15 1 1 {vin bottom} gate
-    mfollow 0.42 0.13 1 {bottom control} gate
-} {
-    set half [expr {$nf * ($l / 2.0 + ($w < 0.3 ? 0.22 : 0.19)) + 0.15}]
-    set x [expr {$x + $half}]
-    device $name sg13_lv_nmos $w $l $nf $x $diffusions $gates
-    set x [expr {$x + $half + 0.4}]
-}
-
-# The switch's two sources join on a short Metal3 strap inside the well, so
-# that only the input device's source runs down beside the other stubs.
-set vin_stubs [lsearch -all -inline -index 0 $terminals vin]
-set vin_down [tcl::mathfunc::max {*}[lmap one $vin_stubs {lindex $one 2}]]
-dict set track l vin -1.3
-set terminals [lmap one $terminals {
-    lassign $one net side at height
-    expr {$net eq "vin" && $at < $vin_down ? [list vin l $at $height] : $one}
-}]
-via via2 m2 m3 $vin_down -1.3
-
 # well tie of the bottom plate
-set tie_x [expr {$x + 0.15}]
+set tie_x [expr {$well_left + 0.8}]
 box values [expr {$tie_x - 0.08}] -1 [expr {$tie_x + 0.08}] 1
 sg13g2::subconn_draw
 via via1 m1 m2 $tie_x 0
 lappend terminals [list bottom s $tie_x 0]
+
+set x [expr {$tie_x + 0.55}]
+foreach {name w l diffusions gates} {
+    mcascode 2 0.13 {middle gate} vdd
+    mfollow 0.42 0.13 {control bottom} gate
+    minput 0.15 1 {bottom vin} gate
+} {
+    set half [expr {$l / 2.0 + ($w < 0.3 ? 0.22 : 0.19) + 0.15}]
+    set x [expr {$x + $half}]
+    device $name sg13_lv_nmos $w $l $x $diffusions $gates
+    set x [expr {$x + $half + 0.4}]
+}
+
+# The switch ends the row, so that vout has no neighbour but the well's ring.
+# Its contacts sit 0.45 um from the gate, and a vdd shield on Metal1 and
+# Metal2 runs over the channel between them, down to the well's ring. A shield
+# on the gate would screen as well, but the gate falls after the switch opens
+# and would add that charge to the held plate.
+set contact 0.45
+set switch_x [expr {$x + 0.13 / 2.0 + $contact + 0.15}]
+device mswitch sg13_lv_nmos 1 0.13 $switch_x {} gate $contact
+rect m1 [expr {$switch_x - 0.08}] -0.85 [expr {$switch_x + 0.08}] 0.38
+via via1 m1 m2 $switch_x -0.7
+rect m2 [expr {$switch_x - 0.1}] $well_ring_bottom [expr {$switch_x + 0.1}] 0.32
+via via1 m1 m2 $switch_x $well_ring_bottom
+
+# vin falls from the source on Metal2 to its track
+set source_x [expr {$switch_x - 0.13 / 2.0 - $contact}]
+via via1 m1 m2 $source_x 0
+lappend terminals [list vin s $source_x 0]
+
+# vout leaves the drain on Metal3 to the right, over the well's ring, and
+# falls outside the well to its pin, the top track, with vdd below it.
+set drain_x [expr {$switch_x + 0.13 / 2.0 + $contact}]
+set vout_x [expr {$well_left + 9.5}]
+via via1 m1 m2 $drain_x -0.2
+via via2 m2 m3 $drain_x 0.25
+rect m2 [expr {$drain_x - 0.13}] -0.35 [expr {$drain_x + 0.13}] 0.4
+rect m3 [expr {$drain_x - 0.13}] 0.13 [expr {$vout_x + 0.13}] 0.37
+rect m3 [expr {$vout_x - 0.13}] [dict get $track s vout] [expr {$vout_x + 0.13}] 0.37
+dict lappend spans "s vout" $vout_x
 
 # the well's ring is vdd, reached through the cascode gate and from below
 lappend terminals [list vdd s [expr {$well_left - 0.54}] $well_ring_bottom]
@@ -183,7 +213,7 @@ foreach {name w l diffusions gates} {
 } {
     set half [expr {$l / 2.0 + 0.65}]
     set x [expr {$x + $half}]
-    device $name sg13_lv_pmos $w $l 1 $x $diffusions $gates
+    device $name sg13_lv_pmos $w $l $x $diffusions $gates
     set x [expr {$x + $half}]
 }
 set top_right [expr {$x + 0.2}]
@@ -193,13 +223,14 @@ ring top $top_left $top_right
 lappend terminals [list top s $top_right -$ring_y]
 via via1 m1 m2 $top_right -$ring_y
 
-# bootstrap capacitor, 218 fF
+# bootstrap capacitor, 296 fF
+set cap_half 7
 set island_x [expr {$top_right + 1.6}]
 set island_y -4.2
-set cap_x [expr {$island_x + 0.8 + 1.2 + 6.6}]
-set cap_y -3.4
+set cap_x [expr {$island_x + 0.8 + 1.2 + $cap_half + 0.6}]
+set cap_y -2.2
 load cboost -silent
-sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] {w 12 l 12 doports 0}]
+sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w [expr {2 * $cap_half}] l [expr {2 * $cap_half}] doports 0]]
 load sar_bootstrap
 box values 0 0 0 0
 getcell cboost child 0 0 parent $cap_x $cap_y
@@ -207,17 +238,16 @@ getcell cboost child 0 0 parent $cap_x $cap_y
 # top plate out on TopMetal1, down through an island of Metal5
 # TopVia1 and Via4 stand apart on the island, since Magic replaces a contact
 # painted over another one that shares its plane.
-rect m6 [expr {$island_x - 0.9}] [expr {$island_y - 0.9}] [expr {$cap_x - 5}] [expr {$island_y + 1.2}]
+rect m6 [expr {$island_x - 0.9}] [expr {$island_y - 0.9}] [expr {$cap_x - $cap_half + 1}] [expr {$island_y + 1.2}]
 rect m5 [expr {$island_x - 0.8}] [expr {$island_y - 0.8}] [expr {$island_x + 0.8}] [expr {$island_y + 0.8}]
 rect via5 [expr {$island_x - 0.4}] [expr {$island_y - 0.05}] [expr {$island_x + 0.4}] [expr {$island_y + 0.75}]
 via via4 m4 m5 $island_x [expr {$island_y - 0.45}]
-set plate_x [expr {$cap_x - 5.8}]
+set plate_x [expr {$cap_x - $cap_half + 0.2}]
 set plate_y [dict get $track s bottom]
 via via4 m4 m5 $plate_x $plate_y
 set straps [list top $island_x [expr {$island_y - 0.45}] bottom $plate_x $plate_y]
 
 # stubs
-set spans {}
 foreach terminal $terminals {
     lassign $terminal net side x y
     set ring_net ""
@@ -241,7 +271,7 @@ foreach terminal $terminals {
 
 # Each join sits near the middle of its net's gates, at least 0.9 from the last.
 set joins {}
-foreach net {hold hold_late delay1 delay2 delay3 gate control} {
+foreach net {hold hold_late delay1 delay2 delay3 control} {
     set xs [dict get $spans "g $net"]
     lappend joins [list $net [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]]
 }
@@ -266,7 +296,6 @@ foreach {net x y} $straps {
     dict lappend spans "s $net" $x
 }
 
-dict lappend spans "l vin" $vin_down
 foreach key [dict keys $spans] {
     lassign $key side net
     set xs [lsort -real [dict get $spans $key]]
@@ -286,9 +315,9 @@ foreach {net side} {vin s vout s smp g vdd s} {
 box values [expr {$nmos_left + 0.3}] [expr {-$ring_y - 0.05}] [expr {$nmos_left + 0.5}] [expr {-$ring_y + 0.05}]
 label vss c m1
 port make
-foreach net {gate top bottom control middle hold hold_late delay1 delay2 delay3} {
-    set y [dict get $track s $net]
-    set x [expr {[lindex [lsort -real [dict get $spans "s $net"]] 0] + 0.2}]
+foreach {net side} {gate g top s bottom s control s middle s hold s hold_late s delay1 s delay2 s delay3 s} {
+    set y [dict get $track $side $net]
+    set x [expr {[lindex [lsort -real [dict get $spans "$side $net"]] 0] + 0.2}]
     box values $x [expr {$y - 0.1}] [expr {$x + 0.2}] [expr {$y + 0.1}]
     label $net c m3
 }

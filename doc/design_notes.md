@@ -32,9 +32,15 @@ Each entry is a failure met while building rutwake-sar, with what caused it and 
 
 **Tcl divides whole numbers as whole numbers.** The input device's length of 1 um is written as the integer 1, so `$l / 2` gave 0 and the device was placed over the switch (Cnt.b). Every half length in the script divides by 2.0.
 
-**The drawn switch couples its input to the held plate.** In the first arrangement the drain stub of the switch ran down between its two source stubs to neighbouring vin and vout tracks. Magic found 1.91 fF between vin and vout, and the switch bench gave a hold error of 0.79 LSB at tt, against 0.083 LSB on the schematic at ff_hot (`signoff sim signoff/sar_bootstrap.toml switch --schematic --corner ff_hot`). The sources now join on a short Metal3 strap inside the well, only the input device's source runs down to the vin track, and vin and vout sit at opposite ends of the track stack. That leaves 0.76 fF, mostly between the Metal1 of the drain and its two neighbouring sources and their vias, and a hold error of 0.32, 0.53 and 0.42 LSB at tt, ss_cold and ff_hot. These figures come from a signoff run on a scratch copy of the configuration whose schematic lacks the Xisolation line, since signoff cannot extract the isolbox (below), so the well's junctions are missing from them. The row hold_error (0.1 LSB) will fail once the drawn switch is simulated at the top level. Bringing the drain out on the side of the gate, or a single-finger switch with one source beside the drain, are the next things to try.
+**The drawn switch couples its input to the held plate.** In the first arrangement the drain stub of the switch ran down between its two source stubs to neighbouring vin and vout tracks. Magic found 1.91 fF between vin and vout, and the switch bench gave a hold error of 0.79 LSB at tt, against 0.083 LSB on the schematic at ff_hot (`signoff sim signoff/sar_bootstrap.toml switch --schematic --corner ff_hot`). The sources now join on a short Metal3 strap inside the well, only the input device's source runs down to the vin track, and vin and vout sit at opposite ends of the track stack. That leaves 0.76 fF, mostly between the Metal1 of the drain and its two neighbouring sources and their vias, and a hold error of 0.32, 0.53 and 0.42 LSB at tt, ss_cold and ff_hot. These figures come from a signoff run on a scratch copy of the configuration whose schematic lacks the Xisolation line, since signoff cannot extract the isolbox (below), so the well's junctions are missing from them. The switch is now one finger at the right end of the well's row, so that its drain has no neighbour but the well's ring. Its contacts sit 0.45 um from the gate instead of 0.19 um, and a vdd shield on Metal1 and Metal2 runs over the channel between them down to the ring. vin falls from the source on Metal2, and vout leaves the drain on Metal3 to the right, over the ring, to its pin outside the well. Magic's extraction (build/layout/sar_bootstrap.extracted.spice, below) finds 0.006 fF between vin and vout and 0.05 fF between the gate and vout. A shield on the gate instead of vdd screened nearly as well (0.011 fF), but put 0.40 fF between the gate and vout, and the gate falls after the switch opens.
 
-**signoff cannot check or extract the isolation well.** The isolbox is drawn by the kit's KLayout PCell (layout/isolbox.py) and read into Magic read-only, since Magic's generators draw nBuLay and its NWell ring but not the Recog.diode marker and text that the kit's LVS deck needs to find the device. `signoff run signoff/sar_bootstrap.toml` then reports for lvs "in the schematic, Xisolation uses isolbox, which is neither a defined subcircuit nor a device of the kit", and for pex "Magic can't extract the isolbox of sar_bootstrap: name the project's own netlist as its 'extracted'", so ron_flatness gets no value. With the Xisolation line taken out of a scratch copy of the schematic, the same layout passes signoff's DRC and LVS and extracts 78.9 fF of wiring, and the switch bench gives ron_flatness of 3.1, 5.7 and 3.3 % at tt, ss_cold and ff_hot on that extraction.
+**signoff cannot check or extract the isolation well.** The isolbox is drawn by the kit's KLayout PCell (layout/isolbox.py) and read into Magic read-only, since Magic's generators draw nBuLay and its NWell ring but not the Recog.diode marker and text that the kit's LVS deck needs to find the device. `signoff run signoff/sar_bootstrap.toml` then reports for lvs "in the schematic, Xisolation uses isolbox, which is neither a defined subcircuit nor a device of the kit", and for pex "Magic can't extract the isolbox of sar_bootstrap: name the project's own netlist as its 'extracted'", so ron_flatness gets no value. With the Xisolation line taken out of a scratch copy of the schematic, the same layout passes signoff's DRC and LVS and extracts 78.9 fF of wiring, and the switch bench gives ron_flatness of 3.1, 5.7 and 3.3 % at tt, ss_cold and ff_hot on that extraction. layout/extract_bootstrap.tcl, run by `make layout`, now has Magic extract the drawn cell's devices and capacitance and adds the isolbox with the size of its NWell ring and the nets that Magic finds on its ring contacts, on the well's tie and on the substrate. signoff/sar_bootstrap.toml names that netlist as the cell's `extracted`, and pex passes with it (77.29 fF of wiring), so the spec rows are simulated on it. lvs still fails with the same words. `make lvs-bootstrap` stands in for it (below).
+
+**A longer switch channel leaks more.** A switch channel longer than 0.13 um was meant to cut the subthreshold leakage at ff_hot. It does the opposite in this kit: the switch bench on scratch copies of the schematic (`signoff sim signoff/sar_bootstrap.toml switch --schematic --corner ff_hot`) gave a hold error of 0.083, 0.122, 0.198 and 0.253 LSB at 0.13, 0.15, 0.18 and 0.2 um, and an operating point of the 1.4 um device alone at ff and 125 C, with 0.76 V on the drain, 0.04 V on the source and gate and body at 0 V, draws 2.67 nA at 0.13 um, 7.49 nA at 0.2 um and 16.5 nA at 0.5 um. The switch therefore keeps 0.13 um and narrows to 1 um: 0.059 LSB at ff_hot on the schematic, with Ron of 762, 961 and 805 ohm at tt, ss_cold and ff_hot.
+
+**The drawn gate loop flattened the boost.** The first extraction that held the isolbox gave ron_flatness of 16.8 % at ss_cold, over the 15 % row, and a hold error of 0.68 LSB there (`signoff run signoff/sar_bootstrap.toml`). The gate ran on a gate track and a diffusion track joined on Metal4, and with the top plate's wiring it loaded the 218 fF capacitor with about 16 fF more than the schematic, so the bootstrap capacitor's ratio to its load (cb_ratio) fell from 16.3 to 7.3 at tt. At ss_cold the lower boost made Ron rise with the input, and the slower gate still moved the held plate after the bench's hold window opens, 0.5 ns after the sampling edge. The gate's two diffusion terminals now rise straight to its one track, which has a free track beside it, and its wiring fell from 11.3 to 4.6 fF. That left 11.4 % and 0.43 LSB at ss_cold. In trials on that run's ss_cold netlist, a hold inverter of twice the width brought the hold error to 0.053 LSB, and a 14 um capacitor (296 fF) on top of it brought ron_flatness to 7.5 %, where a 16 um one gave 5.5 %. Mholdp is now 2 um, Mholdn 1 um and Cboost 14 um square, and the cell grew from 1073 to 1109 um². `signoff run signoff/sar_bootstrap.toml` now gives ron_flatness of 1.97, 7.84 and 1.47 % and a hold error of 0.011, 0.059 and 0.052 LSB at tt, ss_cold and ff_hot on the extracted netlist, where the schematic gives 0.50, 1.00 and 0.55 % and 0.001, 0.004 and 0.059 LSB.
+
+**The kit's LVS deck leaves the isolbox's tub unnamed.** The kit's KLayout deck (run_lvs.py) connects the isolbox's nBuLay terminal to nBuLay alone, and it drops the taps of the NWell ring under the Recog.diode marker, so the terminal always extracts as a net of its own and can never match vdd (IHP-Open-PDK issue 875). The deck also read no circuit from the schematic as written, with or without a title line, since its reader takes X lines as calls of subcircuits and wants MOS devices as M, the capacitor as C and the isolbox as D. layout/lvs_bootstrap.py (`make lvs-bootstrap`) writes the schematic in that form with the isolbox's nBuLay terminal on a net of its own, runs the kit's deck on build/layout/sar_bootstrap.gds, lists every net, device and pin that does not match, checks the isolbox line of Magic's extraction against the schematic's, and exits non-zero on any difference. It matches the committed layout. Scratch copies with the switch's source via removed, with the vias of the well's ring removed, and with a 13 um capacitor each gave a mismatch, the second one also in the isolbox line.
 
 ## Reference buffer and bias
 
