@@ -1,7 +1,7 @@
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIG := signoff/rutwake_sar.toml
 CONFIGS := $(CONFIG) signoff/sar_bootstrap.toml signoff/sar_comparator.toml
-DRAWN := sar_bootstrap
+DRAWN := sar_bootstrap sar_comparator
 CTRL := build/ctrl
 LAYOUT := build/layout
 PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -11,7 +11,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 
 all: design/sar_cdac.spice benches/full_scale_inputs.inc $(CTRL)/sar_ctrl.spice $(CTRL)/sar_ctrl.vvp layout
 
-layout: $(LAYOUT)/sar_bootstrap.gds
+layout: $(DRAWN:%=$(LAYOUT)/%.gds)
 
 # The isolbox size must equal Xisolation's l and w in design/sar_bootstrap.spice.
 $(LAYOUT)/isolbox.gds: layout/isolbox.py
@@ -23,10 +23,19 @@ $(LAYOUT)/sar_bootstrap.gds: layout/sar_bootstrap.tcl $(LAYOUT)/isolbox.gds
 	$(MAGIC) layout/sar_bootstrap.tcl > $(LAYOUT)/sar_bootstrap.log 2>&1
 	test -s $@
 
-plots: doc/sar_bootstrap_layout.png
+$(LAYOUT)/sar_comparator.gds: layout/sar_comparator.tcl
+	mkdir -p $(LAYOUT)
+	rm -f $@
+	$(MAGIC) layout/sar_comparator.tcl > $(LAYOUT)/sar_comparator.log 2>&1
+	test -s $@
+
+plots: $(DRAWN:%=doc/%_layout.png)
 
 doc/sar_bootstrap_layout.png: $(LAYOUT)/sar_bootstrap.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@
+
+doc/sar_comparator_layout.png: $(LAYOUT)/sar_comparator.gds layout/plot.py
+	$(PYTHON) layout/plot.py $< $@ 420 900
 
 design/sar_cdac.spice: design/gen_cdac.py
 	python3 design/gen_cdac.py

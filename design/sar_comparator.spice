@@ -66,14 +66,4 @@ XMON1 outp lp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XMOP2 outn ln vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMON2 outn ln vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wire loads
-XWINP inp vss cparasitic c=0.5f
-XWINN inn vss cparasitic c=0.5f
-XWCLKB clkb vss cparasitic c=1f
-XWTAIL tail vss cparasitic c=1f
-XWDIP dip vss cparasitic c=1f
-XWDIN din vss cparasitic c=1f
-XWLP lp vss cparasitic c=0.5f
-XWLN ln vss cparasitic c=0.5f
-
 .ends sar_comparator

@@ -2,7 +2,8 @@ import sys
 
 import klayout.lay as lay
 
-source, target = sys.argv[1], sys.argv[2]
+source, target, *size = sys.argv[1:]
+width, height = map(int, size) if size else (900, 340)
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
@@ -21,4 +22,4 @@ while not layer.at_end():
     layer.next()
 
 view.zoom_fit()
-view.save_image(target, 900, 340)
+view.save_image(target, width, height)

@@ -76,3 +76,41 @@ The committed design's offset sigma is 2.47, 2.40, 2.36, 2.31 and 2.23 mV at 0, 
 **Converter.** adc_dc at tt reads 75, 199, 324, 449, 574, 699, 824 and 948 (code_error_lsb 0.706) against 74 ... 949 (0.026) with the first comparator, which this worktree reproduces. The six inner codes are unchanged and the two end codes each move one code inward, a gain 0.2 % lower that the end-point fit removes; the 0.706 LSB is the rounding of the end codes. With the pair at 16 um in the new design the ends move to 76 and 947, so the change comes with the new second stage, and the wider pair's larger input capacitance takes back part of it. One decision followed by reset leaves -0.03 % of the plate difference on the floating plates (first design -0.025 %), too small to explain it; the cause is open, and the model's fit of the top-plate parasitic should be checked against it.
 
 **Energy.** A decision at 160 MHz with alternating 1 mV inputs draws 345 fJ at 0.4 V and 382 fJ at 0 V at tt (first design 344 and 351 fJ), 280 to 320 fJ at ss_cold and 433 to 472 fJ at ff_hot, or 36 to 38 uW at tt for ten decisions a conversion at 10 MS/s. A decision that follows a reset of 3.25 ns is 26 to 100 ps faster than the first one from the operating point, because sp and sn have not fully recharged, and the same for either sign of the previous decision.
+
+## Comparator layout
+
+layout/sar_comparator.tcl draws the comparator in Magic with the kit's generators, and `make layout` writes build/layout/sar_comparator.gds. The cell is 14.06 um wide and 31.86 um tall (447.95 um2), and every pair is mirrored about one vertical axis. From the top down it holds the following.
+
+| Region | Contents |
+|---|---|
+| Pair well | MT1 on the axis under the clkb track, then the input quad in two rows. Each row is one diffusion of four 5 um by 0.15 um fingers, ABBA over BAAB, with a single 5 um dummy at each end. In the upper row B's two fingers share their drain and form one 2-finger half of M2, A's two end fingers form the matching half of M1, and the lower row holds the other two halves. |
+| Input channel | Four Metal2 tracks between the rows, inp, inn, inn and inp from the top, so that each half's gates reach their own track without crossing another half's. The two tracks of each input join outside the well, and inp and inn leave at the right edge. |
+| Capacitors | CN and CP over the lower row on their own sides of the axis. Each top plate comes down through a Metal5 island and Metal4 to the Metal3 of din or dip. |
+| First nmos row | M7 and M8 beside the axis, MR2 and MR1 outside them, a substrate tie strip above. |
+| Second nmos row | MCKN, MON1, M3, M4 and MON2, a substrate tie strip above. |
+| Latch channel | lp, ln and clk on Metal2, crossed by the gate lines of both rows on Metal1. |
+| pmos row | MCKP, MOP1, MP1, M5, M6, MP2 and MOP2, with the well tie ring below them. |
+
+dip and din run side by side on Metal3, 1.2 um apart, from the quad to the gate contacts of M8 and M7. No clock line runs beside them. MT1, the tail strap and a vdd strap lie between the clkb track above the quad and its rows. The first nmos row's vss strap lies between the dip and din Metal2 and the clkb track of MR1 and MR2 below it. The clkb riser on the left edge stays more than 6 um from din, with the well ring or the source of MR2 between them. The dummies have every terminal on vdd, so signoff's LVS drops them as shorted dummies and the schematic has none. The estimated wire loads XWINP to XWLN are gone from design/sar_comparator.spice, since the extraction replaces them.
+
+The table gives the worse of the two input signs. The figures from 0 to 0.4 V come from `signoff run signoff/sar_comparator.toml`, and those at 0.45 V from `signoff sim signoff/sar_comparator.toml comparator --corner tt,ss_cold,ff_hot --at vcm=0.45`, both on the extracted netlist. The schematic column comes from the same sim command with `--schematic`, on the schematic without wire loads. Delay and capture both rise with the common mode at every corner, so the worst of each corner is at 0.45 V. Over the locked row's common modes, 0 to 0.4 V, the worst delay is 1.475 ns at ss_cold and 0.4 V.
+
+| Corner | delay_ns at 0 V | delay_ns at 0.45 V | capture_ns at 0 V | capture_ns at 0.45 V | capture_ns at 0.45 V, schematic |
+|---|---|---|---|---|---|
+| tt | 0.533 | 0.690 | 1.048 | 1.204 | 1.179 |
+| ss_cold | 0.991 | 1.755 | 1.849 | 2.610 | 2.513 |
+| ff_hot | 0.338 | 0.385 | 0.696 | 0.742 | 0.738 |
+
+Magic finds 48.56 fF of wiring in all. dip carries 11.14 fF and din 11.13 fF, of which 4.03 fF is to tail, about 3.1 fF to vss, 1.77 fF to vdd and 1.54 fF between them. lp carries 3.99 fF and ln 4.05 fF. inp carries 4.16 fF and inn 3.57 fF, with 1.76 fF between them. inp has 0.6 fF more because its tracks lie next to the rows and the capacitor plates. Added to the 22 fF that the schematic shows while evaluating, inp's wiring would bring the input to about 26 fF, just over the 25 fF budget. That sum is not a measurement of the extracted input.
+
+**Each letter of ABBA is one finger.** The first drawing put a 2-finger 10 um half in each of the eight places of ABBA over BAAB, which gives each side four halves. LVS reported XM1 and XM2 at W=40 against 20 in the schematic. Each row is now one diffusion of four 5 um fingers, so that a letter is one finger and each side has two halves.
+
+**The gate vias of M7 and M8 came too close to their strips.** A Via1 pad centred on the gate contact of M7 and M8 reaches 0.15 um below it, which left it 0.14 um from the ends of the source and drain strips (M1.b). The Metal2 of dip and din and its vias now run 0.07 um above the contacts.
+
+**A via sat in the corner of the pmos tie ring.** The vdd riser's Via1 on the top side of the ring left a 0.07 um notch of Metal1 beside the ring's right side (M1.b). The ring now reaches 0.6 um beyond the riser.
+
+**The pmos row lost its supply when the quad narrowed.** With one finger to a letter the quad's well shrank from 5.88 um to 2.96 um on each side of the axis. The lower vdd strap then no longer reached the vdd riser at x = 5.6 um, which carries vdd to the pmos row. DRC reported the riser's lone Metal2 pad (M2.d), and LVS a separate net for the pmos row's well. The strap now runs on to the riser.
+
+**The first complete drawing had an offset.** The clk track ran beside ln and not lp, 0.88 fF to ln against under 0.5 fF to lp, and the Metal3 of dip started 0.9 um higher than that of din. At ss_cold and 0.45 V the extracted cell captured +1 mV in 2.54 ns and -1 mV in 2.80 ns, where the schematic gives 2.51 ns for both (`signoff sim signoff/sar_comparator.toml comparator --corner ss_cold --at vcm=0.45`, with and without `--schematic`). lp and ln now cross at the axis, lp over a Metal3 jumper and ln under a Metal1 one, so that the latch channel is a mirror image. clk reaches as far right as lp's track reaches left, and dip and din both start at the height of the upper dip strap. The two signs now differ by 2 ps, 2.608 ns against 2.610 ns.
+
+**The input tracks coupled the inputs.** With the tracks interleaved as inn, inp, inn, inp, Magic found 4.01 fF between inp and inn and about 6.1 fF of wiring on each. The order inp, inn, inn, inp keeps every upper and lower gate apart in its column with only two neighbouring pairs of different inputs, and gives the figures above. The revision that removed the offset also moved dip and din from 0.3 um to 0.6 um off the axis and the tail risers from 0.9 um to 1.5 um, which took dip's coupling to tail from 4.59 fF to 4.03 fF and to din from 2.61 fF to 1.54 fF.
