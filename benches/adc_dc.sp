@@ -7,10 +7,10 @@ adc_dc: DC set, inputs near transitions and full-scale staircases through sar_co
 .include cosim_core.inc
 .include adc_dc_inputs.inc
 
-* The inputs near transitions and the staircases resolve less than an LSB, and at
-* reltol 1e-3 four staircase codes moved at tt, so the header's 1e-4 stays and only
-* KLU is added.
-.options klu
+* The inputs near transitions and the staircases resolve less than an LSB. At reltol
+* 1e-3 four staircase codes moved at tt, while 3e-4 gave the same figures as 1e-4 at tt
+* and ff_hot. KLU is left out because it lost the operating point at ff_hot.
+.options reltol=3e-4
 
 vpower_down pd_source 0 pwl(0 0 1n {vdd} 10n {vdd} 10.03n 0)
 
