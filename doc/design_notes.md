@@ -191,3 +191,18 @@ These are the figures and costs of the final decks, each from `signoff sim signo
 
 These benches now cost 82.8 CPU minutes, against 198 minutes for the same rows in the clean-clone CI run (adc_dc, transitions, full_scale, wake, wake_charged and pd_current). With 46 minutes for adc_tt and about 18 for the small benches, the projected sum of `signoff run` is about 147 minutes, over the 120-minute budget. adc_dc at reltol 1e-4 is 61 of them. Keeping the staircases and the inputs near transitions at 1e-4 costs about 27 minutes over the three corners against 1e-3, and that is the largest lever still open. No run comes near the 55-minute cap; `minutes` is 50 for adc_dc and 15 for wake and pd_current, so a run that grows past the cap fails instead of passing slowly.
 
+
+**KLU lost the operating point of adc_dc at ff_hot.** Once the drawn comparator and the new switch were in, a run of the merged deck with KLU at reltol 1e-4 at ff_hot stopped in the operating point with a singular matrix at the bias's node nf, after gmin and source stepping had failed, and gave no codes. The same deck without KLU found it at every tolerance we tried. KLU gained only about 7 %, so adc_dc no longer sets it.
+
+**adc_dc runs at reltol 3e-4.** With the drawn comparator and switch extracted, we ran copies of the merged deck without KLU at reltol 1e-4 and 3e-4 at tt and ff_hot (`signoff sim signoff/rutwake_sar.toml adc_dc --corner tt,ff_hot` in two clones of the project, differing only in the options line). All 44 codes agree at tt. At ff_hot one staircase code at -781.225 mV reads 39 at 3e-4 against 38 at 1e-4, below the transition that both runs put at -779.650 mV, so every figure agrees.
+
+| Figure | tt 1e-4 | tt 3e-4 | ff_hot 1e-4 | ff_hot 3e-4 |
+|---|---|---|---|---|
+| DC set codes | 73 198 323 449 574 700 825 950 | same | 76 200 324 449 574 699 824 948 | same |
+| code_error_lsb | 0.554 | 0.554 | 1.126 | 1.126 |
+| transition_code_error_lsb | 0.858 | 0.858 | 0.253 | 0.253 |
+| full_scale_error_lsb | 0.542 | 0.542 | 0.667 | 0.667 |
+| transition_error_lsb | 0.343 | 0.343 | 0.360 | 0.360 |
+| CPU minutes, machine shared | 29.2 | 22.9 | 28.6 | 22.7 |
+
+For the step check, a copy of the tt deck that signoff wrote at 3e-4 was run with `tran 10p 1.73u`, which holds the first two conversions. It read 73 and 198, the codes of the 100 ps runs at both tolerances.
