@@ -137,7 +137,7 @@ The landed design was run again on a clean clone, its comparator waveforms were 
      - The sign-off used 4.36 CPU-hours, which two cores cannot finish inside CI's 120 minutes.
      - serious
      - Relative tolerance per deck where a run at both tolerances gives the same figures, one co-simulated bench per circuit state, and transients no longer than their figures need.
-     - CI prints the sum of its run times.
+     - ``.ci/run`` prints the CPU minutes of every run folder and their sum (scripts/signoff_cpu.py). The sum is still over 120 minutes, and the README gives the last figure.
    * - T5
      - Power-down current is 8.22 µA at ff_hot against the 2 µA stretch row, 6.5 µA of it in the controller's kit cells.
      - moderate
@@ -151,8 +151,8 @@ The landed design was run again on a clean clone, its comparator waveforms were 
    * - U2
      - With the model and its fault at their real cost the sign-off would reach 140 to 150 CPU-minutes.
      - moderate
-     - The model is budgeted at its real cost, ``pd_current`` runs with KLU and a relaxed tolerance, and the wake bench ends two codes after its figure.
-     - CI's CPU sum.
+     - The model is budgeted at its real cost, ``pd_current`` runs at a relaxed tolerance without KLU, which lost its operating point, and the wake bench ends two codes after its figure.
+     - ``.ci/run``'s CPU sum; the model, its fault and sar_power are not built yet.
    * - U3
      - A controller header sized for the edge peaks leaks 2.2 to 4.5 µA when off at ff_hot.
      - moderate
@@ -162,4 +162,4 @@ The landed design was run again on a clean clone, its comparator waveforms were 
      - At a relative tolerance of 1e-3 a top plate converges only to about 0.43 mV, more than the 0.05 mV by which a transition input clears its transition.
      - moderate
      - A deck that resolves less than an LSB keeps 1e-4 unless a run at both tolerances gives the same figures at tt and ff_hot.
-     - Tolerance comparison recorded in the design notes.
+     - ``adc_dc`` at reltol 3e-4 and 1e-4, and ``wake`` and ``pd_current`` at 1e-3 and 1e-4, compared at tt and ff_hot in the design notes (Sign-off cost), with the 10 ps step check of ``adc_dc`` repeated at 3e-4.
