@@ -16,7 +16,7 @@ XMswitch vout gate vin bottom sg13_lv_nmos w=1u l=0.13u ng=1 as=0.6p ad=0.6p ps=
 * Minput is weak on purpose. The bottom plate, and the gate with it, rises more slowly than the top plate
 * settles after a full-scale step, so the gate never gets more than vdd above vout.
 XCboost top bottom cap_cmim w=14u l=14u $ 296 fF, 11 to 14 times the load on the gate node as drawn
-XMinput bottom gate vin bottom sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ bottom plate time constant about 1.3 ns
+XMinput bottom gate vin bottom sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ bottom plate within 4 mV of vin 12 ns into tracking at ss and 125 C
 Xisolation bottom vdd vss isolbox l=10u w=6u $ deep n-well around the four devices on the bottom plate and their tie, long enough for nBuLay to enclose them by 1.24 um
 XMreset bottom hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ plate falls with the gate at hold start
 XMkeep bottom hold_late vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ sinks the charge sharing current as the gate rises

@@ -162,7 +162,7 @@ set x [expr {$tie_x + 0.55}]
 foreach {name w l diffusions gates} {
     mcascode 2 0.13 {middle gate} vdd
     mfollow 0.42 0.13 {control bottom} gate
-    minput 0.15 1 {bottom vin} gate
+    minput 0.15 0.5 {bottom vin} gate
 } {
     set half [expr {$l / 2.0 + ($w < 0.3 ? 0.22 : 0.19) + 0.15}]
     set x [expr {$x + $half}]

@@ -40,6 +40,8 @@ Each entry is a failure met while building rutwake-sar, with what caused it and 
 
 **The drawn gate loop flattened the boost.** The first extraction that held the isolbox gave ron_flatness of 16.8 % at ss_cold, over the 15 % row, and a hold error of 0.68 LSB there (`signoff run signoff/sar_bootstrap.toml`). The gate ran on a gate track and a diffusion track joined on Metal4, and with the top plate's wiring it loaded the 218 fF capacitor with about 16 fF more than the schematic, so the bootstrap capacitor's ratio to its load (cb_ratio) fell from 16.3 to 7.3 at tt. At ss_cold the lower boost made Ron rise with the input, and the slower gate still moved the held plate after the bench's hold window opens, 0.5 ns after the sampling edge. The gate's two diffusion terminals now rise straight to its one track, which has a free track beside it, and its wiring fell from 11.3 to 4.6 fF. That left 11.4 % and 0.43 LSB at ss_cold. In trials on that run's ss_cold netlist, a hold inverter of twice the width brought the hold error to 0.053 LSB, and a 14 um capacitor (296 fF) on top of it brought ron_flatness to 7.5 %, where a 16 um one gave 5.5 %. Mholdp is now 2 um, Mholdn 1 um and Cboost 14 um square, and the cell grew from 1073 to 1109 um². `signoff run signoff/sar_bootstrap.toml` now gives ron_flatness of 1.97, 7.84 and 1.47 % and a hold error of 0.011, 0.059 and 0.052 LSB at tt, ss_cold and ff_hot on the extracted netlist, where the schematic gives 0.50, 1.00 and 0.55 % and 0.001, 0.004 and 0.059 LSB.
 
+**The bottom plate lagged the input at ss and 125 C.** At a crossing outside the sign-off (ss, 1.08 V, 125 C, bcs resistors and capacitors) the extracted switch gave ron_flatness of 26.4 %, with Ron rising from 1287 ohm at 0 V to 1703 ohm at 0.8 V (`signoff sim crossings/crossings.toml switch --corner ss_bcs_hot`). A copy of that run's deck that printed v(xdut.bottom) - v(vin) showed the bottom plate still 63 mV below an input of 0.8 V at 12 ns into tracking and 8 mV below it at 18 ns, and the gate only 0.908 V above vin against 0.991 V at an input of 0 V. The plate was still settling, not drooping: it closes on vin through the 0.15 um by 1 um Minput, and the capacitor had grown to 296 fF. Minput is now 0.5 um long. On that copy the plate is within 4 mV of vin at 12 ns, where a length of 0.3 um gave 3.8 % and a width of 0.3 um at 1 um length 5.4 %. On the extracted netlist the crossing now gives 5.6 % at ss_bcs_hot and 4.5, 2.0, 1.0 and 1.1 % at ss_bcs_cold, ff_low_hot, ff_wcs_hot and ff_wcs_cold, with hold errors from 0.007 to 0.090 LSB. `signoff run signoff/sar_bootstrap.toml` gives ron_flatness of 1.81, 4.17 and 1.30 % and a hold error of 0.010, 0.057 and 0.052 LSB at tt, ss_cold and ff_hot, where it gave 1.97, 7.84 and 1.47 % before. stress_v there is 1.392, 1.295 and 1.491 V, as before, and gate_peak_v rose by 3 to 6 mV to 1.915, 1.814 and 2.005 V, since the gate now rides on a settled plate. The highest stress_v of the crossings, 1.503 V at ff_wcs_cold, is the same with either length.
+
 **The kit's LVS deck leaves the isolbox's tub unnamed.** The kit's KLayout deck (run_lvs.py) connects the isolbox's nBuLay terminal to nBuLay alone, and it drops the taps of the NWell ring under the Recog.diode marker, so the terminal always extracts as a net of its own and can never match vdd (IHP-Open-PDK issue 875). The deck also read no circuit from the schematic as written, with or without a title line, since its reader takes X lines as calls of subcircuits and wants MOS devices as M, the capacitor as C and the isolbox as D. layout/lvs_bootstrap.py (`make lvs-bootstrap`) writes the schematic in that form with the isolbox's nBuLay terminal on a net of its own, runs the kit's deck on build/layout/sar_bootstrap.gds, lists every net, device and pin that does not match, checks the isolbox line of Magic's extraction against the schematic's, and exits non-zero on any difference. It matches the committed layout. Scratch copies with the switch's source via removed, with the vias of the well's ring removed, and with a 13 um capacitor each gave a mismatch, the second one also in the isolbox line.
 
 ## Reference buffer and bias
