@@ -65,9 +65,22 @@ The figures that are not met, and the rows not built yet, are listed with their 
 
 `adc_tt` runs the whole macro with the controller on transistors for 2.34 us of simulated time. Run alone with `signoff sim` at tt it took 2928 s, its one ngspice thread busy throughout, and read codes 74, 199, 324, 449, 574, 699, 824 and 949 for the DC set from -0.72 to +0.72 V, the same codes as in the table's run. It is the longest run of `signoff run`, which gives it 90 minutes. In the `.ci/run` behind the table, the benches of `signoff run` took 2901 s, ending with `adc_tt`, and the whole of `.ci/run` took 48 min 44 s.
 
+## Layout
+
+The comparator and the bootstrapped switch are drawn by short Magic scripts, layout/sar_comparator.tcl and layout/sar_bootstrap.tcl, which call the kit's device generators and place and wire by coordinates. `make layout` writes their GDS into build/layout, and `make plots` draws the pictures below. The switch is drawn once and placed on both sides.
+
+| Cell | Size | Wiring found by Magic | Arrangement |
+|---|---|---|---|
+| sar_comparator | 14.06 × 31.86 µm | 48.6 fF | input pair as a common-centroid quad, ABBA over BAAB with a dummy at each row end, second stage mirrored about the same axis, dip and din side by side on Metal3 with no clock line beside them |
+| sar_bootstrap | 61.78 × 17.95 µm | 77.3 fF | one row of devices, the boosted NMOS devices in the kit's isolated p-well, the 296 fF capacitor at the end, vin and vout apart with a vdd shield over the one-finger switch |
+
+![comparator](doc/sar_comparator_layout.png) ![switch](doc/sar_bootstrap_layout.png)
+
+Magic cannot extract the isolated well, so layout/extract_bootstrap.tcl has Magic extract the switch and adds the isolation well with its drawn size, and signoff simulates that netlist (its `extracted` key). signoff's LVS does not know the well either, so `make lvs-bootstrap` runs the kit's KLayout LVS deck on the switch in its place. `python3 -m measure.layout_rules` measures LU.b and the wide-metal spacing rules on both GDS files.
+
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Icarus Verilog, Yosys and the IHP SG13G2 kit under $PDK_ROOT. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Icarus Verilog, Yosys, Magic, KLayout and the IHP SG13G2 kit under $PDK_ROOT. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 On a fresh machine two commands are enough:
 
@@ -76,13 +89,15 @@ bash .ci/run    # installs what the project uses, builds it and runs `make test`
 make sim        # the whole converter at typical, printing its codes
 ```
 
-`make test` runs the pytest suite of the measurement code and then `signoff run signoff/rutwake_sar.toml`, which builds nothing itself and runs every bench at every corner of the specification. `signoff sim signoff/rutwake_sar.toml BENCH --corner tt` runs one bench at one corner while designing.
+`make test` runs the pytest suite, the layout rule script, the kit's LVS of the switch and then `signoff run` on each of the three configurations in signoff/. signoff builds nothing itself: it checks both drawn cells and runs every bench at every corner of the specification. `.ci/run` then prints the CPU minutes of every run and their sum, and the pending list. `signoff sim signoff/rutwake_sar.toml BENCH --corner tt` runs one bench at one corner while designing. `make crossings` and `make mismatch` run the crossing corners and the DC-set mismatch samples outside CI (doc/crossings.md).
 
 | Folder | Contents |
 |---|---|
 | design | block subcircuits, sar_core and sar_adc wiring, the DAC generator |
+| layout | the Magic scripts of the drawn cells, their extraction and LVS helpers |
 | rtl | sar_ctrl, its synthesis script, and functional kit-cell views for Icarus |
-| benches | ngspice decks and their post scripts |
-| measure | code-error and record readers, with tests in tests |
-| signoff | the configuration, the locked limits and the pending list |
-| doc | design notes and the design-review table |
+| benches | ngspice decks, their post scripts and the input generator |
+| measure | code-error, record and layout-rule measurement, with tests in tests |
+| signoff | the three configurations, the locked limits and the pending list |
+| crossings | the crossing corners and the mismatch row, for runs outside CI |
+| doc | design notes, the design-review table, the crossings and the layout pictures |
