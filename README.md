@@ -30,40 +30,36 @@ After pd falls, en rises two clock periods later, the reference buffer and bias 
 
 ## Results
 
-All figures come from the schematic, with junction areas on every device and estimated wire loads, and none from an extracted layout yet. Each was printed by the run named in the last column. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 125 C).
+Every figure in the table was printed by one `.ci/run` on a clean clone of this project on 8 cores, which ran `signoff run` on its three configurations. The comparator and both bootstrapped switches are simulated from their extracted layouts (capacitance only) in every bench, and the other blocks from their schematics, with junction areas on every device and estimated wire loads. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 125 C). The comparator rows give the worst of their common modes, `ref_pm` the worst of its three loads, and the three mismatch rows the sigma over 30 samples at tt. The schematic column gives the worst corner of a `signoff sim --schematic` run of the present design, where one was made.
 
-Every figure below was printed by one `signoff run signoff/rutwake_sar.toml`, the one that `.ci/run` made on a clean clone on 8 cores. The comparator rows give the worst of their common modes, `ref_pm` the worst of its three loads, and the two mismatch rows the sigma over 30 samples at tt, where the specification judges them.
+| Row | Limit | tt | ss_cold | ff_hot | Schematic, worst | Bench |
+|---|---|---|---|---|---|---|
+| function_tt | ≤ 2 LSB | **8.60** | | | 0.706 | adc_tt, controller on transistors |
+| power | ≤ 1.2 mW | 0.383 | | | 0.379 | adc_tt |
+| dc_error | ≤ 2 LSB | 0.554 | 1.706 | 1.126 | | adc_dc, controller co-simulated |
+| transition_error | ≤ 1 LSB | 0.858 | 0.475 | 0.253 | | adc_dc |
+| full_scale | ≤ 1 LSB | 0.542 | 0.333 | 0.667 | | adc_dc |
+| full_scale_transition | ≤ 1 LSB | 0.343 | 0.312 | 0.360 | | adc_dc |
+| wake, wake_charged | ≤ 2 us | 1.608 | 1.608 | 1.608 | | wake |
+| cmp_delay | ≤ 3 ns | 0.654 | 1.477 | 0.378 | 1.376 | comparator |
+| capture_ns | ≤ 3.3 ns | 1.230 | 2.639 | 0.766 | 2.513 | comparator |
+| cmp_noise (estimate from .noise) | ≤ 0.6 mV | 0.262 | 0.245 | 0.362 | 0.412 | comparator_noise |
+| cmp_offset (stretch) | ≤ 5 mV sigma | 2.25 | | | | comparator_offset |
+| cmp_offset_drift | ≤ 0.78 mV sigma | 0.241 | | | | comparator_offset |
+| cmp_offset_step | ≤ 0.78 mV sigma | 0.424 | | | | comparator_offset |
+| ron_flatness | ≤ 15 % | 1.81 | 4.16 | 1.30 | | switch |
+| hold_error | ≤ 0.1 LSB | 0.010 | 0.047 | 0.052 | | switch |
+| ref_pm | ≥ 50 deg | 69.7 | 73.3 | 64.9 | | refbuf_loop |
+| ref_droop | ≤ 0.78 mV | 0.470 | 0.474 | 0.470 | | droop |
+| bias_start | ≤ 500 ns | 51.7 | 74.8 | 40.7 | | startup |
+| bias_level | ≥ 1 uA | 9.10 | 5.72 | 14.9 | | startup |
+| pd_current (stretch) | ≤ 2 uA | **2.40** | 1.05 | **8.78** | | pd_current |
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| function_tt | ≤ 2 LSB | 0.026 | | | adc_tt, controller on transistors |
-| power | ≤ 1.2 mW | 0.376 | | | adc_tt |
-| dc_error | ≤ 2 LSB | 0.026 | 0.875 | 0.831 | adc_dc, controller co-simulated |
-| wake | ≤ 2 us | 1.611 | 1.611 | 1.611 | wake |
-| wake_charged | ≤ 2 us | 1.608 | 1.608 | 1.608 | wake_charged |
-| transition_error | ≤ 1 LSB | 0.470 | 0.531 | 0.697 | transitions |
-| full_scale | ≤ 1 LSB | 0.458 | 0.625 | **1.25** | transitions |
-| full_scale_transition | ≤ 1 LSB | 0.09 | 0.01 | 0.268 | full_scale |
-| cmp_delay | ≤ 3 ns | 1.14 | 1.96 | 1.07 | comparator |
-| capture_ns | ≤ 3.3 ns | 1.76 | 3.24 | 1.46 | comparator |
-| cmp_noise | ≤ 0.6 mV | 0.319 | 0.217 | 0.470 | comparator_noise |
-| cmp_offset (stretch) | ≤ 5 mV sigma | 2.75 | | | comparator_offset |
-| cmp_offset_drift | ≤ 0.78 mV sigma | **1.76** | | | comparator_offset |
-| ron_flatness | ≤ 15 % | 2.60 | 4.76 | 2.03 | switch |
-| hold_error | ≤ 0.1 LSB | 0.0009 | 0.0028 | 0.082 | switch |
-| ref_pm | ≥ 50 deg | 69.7 | 73.3 | 64.9 | refbuf_loop |
-| ref_droop | ≤ 0.78 mV | 0.470 | 0.474 | 0.470 | droop |
-| bias_start | ≤ 500 ns | 51.7 | 74.8 | 40.7 | startup |
-| bias_level | ≥ 1 uA | 9.10 | 5.72 | 14.9 | startup |
-| pd_current (stretch) | ≤ 2 uA | **2.28** | 1.01 | **8.22** | pd_current |
+Figures in bold miss their limit. The drawn cells' own configurations gave cmp_delay 0.651, 1.475 and 0.375 ns and ron_flatness 1.81, 4.17 and 1.30 % at tt, ss_cold and ff_hot in the same run, with zero DRC errors for both cells and an LVS match for the comparator. The schematic figures of function_tt and power come from a `signoff sim signoff/rutwake_sar.toml adc_tt --corner tt --schematic` run, whose codes were 75, 200, 324, 449, 574, 699, 824 and 948, and those of the comparator from `signoff sim signoff/rutwake_sar.toml comparator comparator_noise --schematic`.
 
-Since that run the `transitions` and `full_scale` benches have merged into `adc_dc`, and `wake_charged` into `wake`, which now sleeps 2 us from a bank at vdd before its release. The figures of the merged benches at each corner, and their cost, are in doc/design_notes.md under Sign-off cost until the next full run replaces this table.
+function_tt is missed on the extracted cells with the controller on transistors: adc_tt read 73, 204, 324, 455, 569, 699, 826 and 956, where adc_dc converts the same eight inputs at tt to 73, 198, 323, 449, 574, 700, 825 and 950 with the controller co-simulated, and adc_tt on the schematics of both cells converts them within 0.706 LSB. The cause is not found yet, and the row stands in signoff/pending. The crossings and a five-sample mismatch run of the DC set are in doc/crossings.md.
 
-Figures in bold miss their limit. In the `wake` run the peak of vref was 0.35 mV below, 2.65 mV below and 2.47 mV above 0.8 V at tt, ss_cold and ff_hot, and the first codes after ready were 949, 951 and 947 for an input of +0.72 V. The rows sndr, model_agreement, ctrl_bench, ctrl_reset, flow_setup, flow_hold and flow_drc have no bench yet.
-
-The figures that are not met, and the rows not built yet, are listed with their reasons in signoff/pending, which CI prints.
-
-`adc_tt` runs the whole macro with the controller on transistors for 2.34 us of simulated time. Run alone with `signoff sim` at tt it took 2928 s, its one ngspice thread busy throughout, and read codes 74, 199, 324, 449, 574, 699, 824 and 949 for the DC set from -0.72 to +0.72 V, the same codes as in the table's run. It is the longest run of `signoff run`, which gives it 90 minutes. In the `.ci/run` behind the table, the benches of `signoff run` took 2901 s, ending with `adc_tt`, and the whole of `.ci/run` took 48 min 44 s.
+The benches of that CI run used 223.6 CPU-minutes in all, as `.ci/run` prints it from the run folders: adc_dc 83.8, adc_tt 56.5, wake 27.3, pd_current 16.7, comparator_offset 16.5 and the rest 22.8. That is over the 120 minutes of the sign-off budget, and adc_tt alone is over the 55 minutes that one run may take. The runs shared eight cores, so each run's wall time, which the sum adds up, includes the wait for a core; run one at a time with the machine shared by three, adc_dc took about 23 minutes a corner. The whole of `.ci/run` took 59 min 21 s.
 
 ## Layout
 
