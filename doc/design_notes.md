@@ -211,4 +211,4 @@ For the step check, a copy of the tt deck that signoff wrote at 3e-4 was run wit
 
 ## Open
 
-**The whole macro misses function_tt with the drawn cells.** With the redesigned comparator and both drawn cells extracted, `adc_tt` at tt read 73, 204, 324, 455, 569, 699, 826 and 956, an error of 8.6 LSB after the two-point fit, in a `signoff sim` run and again in the clean-clone CI run. On the schematics of both cells the same deck read 75, 200, 324, 449, 574, 699, 824 and 948 (0.706 LSB, `signoff sim signoff/rutwake_sar.toml adc_tt --corner tt --schematic`). adc_dc converts the extracted cells to 73, 198, 323, 449, 574, 700, 825 and 950 with the controller co-simulated, also at reltol 1e-3 with KLU as adc_tt has, so neither the extraction alone nor the tolerance explains it, and the errors come with the controller on transistors. The wrong codes differ from the right ones in their lowest three or four bits. The cause is not found yet. A run of adc_tt at reltol 1e-4 was started and had not finished when this was written.
+**The whole macro misses function_tt with the drawn cells.** With the redesigned comparator and both drawn cells extracted, `adc_tt` at tt read 73, 204, 324, 455, 569, 699, 826 and 956, an error of 8.6 LSB after the two-point fit, in a `signoff sim` run and again in the clean-clone CI run. On the schematics of both cells the same deck read 75, 200, 324, 449, 574, 699, 824 and 948 (0.706 LSB, `signoff sim signoff/rutwake_sar.toml adc_tt --corner tt --schematic`). adc_dc converts the extracted cells to 73, 198, 323, 449, 574, 700, 825 and 950 with the controller co-simulated, also at reltol 1e-3 with KLU as adc_tt has, so neither the extraction alone nor the tolerance explains it, and the errors come with the controller on transistors. The wrong codes differ from the right ones in their lowest three or four bits. The cause is not found yet. A run of adc_tt at reltol 1e-4, with KLU kept, did not finish inside the bench's 90 minutes and gave no codes.
