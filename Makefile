@@ -9,7 +9,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 
 .PHONY: all layout lvs-bootstrap plots rules sim test pytest signoff crossings mismatch clean
 
-all: design/sar_cdac.spice benches/adc_dc_inputs.inc $(CTRL)/sar_ctrl.spice $(CTRL)/sar_ctrl.vvp layout
+all: design/sar_cdac.spice benches/adc_dc_inputs.inc $(CTRL)/sar_ctrl.spice $(CTRL)/sar_ctrl.vvp $(CTRL)/ready_state.inc layout
 
 layout: $(DRAWN:%=$(LAYOUT)/%.gds) $(LAYOUT)/sar_bootstrap.extracted.spice
 
@@ -61,6 +61,9 @@ $(CTRL)/sar_ctrl_syn.v: rtl/sar_ctrl.sv rtl/synth.tcl
 $(CTRL)/sar_ctrl.spice: $(CTRL)/sar_ctrl_syn.v scripts/verilog_to_spice.py
 	python3 scripts/verilog_to_spice.py $< $(KIT)/spice/sg13g2_stdcell.spice $@
 
+$(CTRL)/ready_state.inc: $(CTRL)/sar_ctrl_syn.v benches/gen_ready_state.py
+	python3 benches/gen_ready_state.py $< $@
+
 $(CTRL)/sar_ctrl.vvp: rtl/sar_ctrl.sv rtl/sim/kit_cells.sv
 	mkdir -p $(CTRL)
 	iverilog -g2012 -o $@ $^
@@ -74,9 +77,13 @@ pytest:
 rules: layout
 	python3 -m measure.layout_rules $(DRAWN:%=$(LAYOUT)/%.gds)
 
-# Every configuration runs even when an earlier one fails, so CI shows them all.
+# Every configuration runs even when an earlier one fails, so CI shows them all. Two
+# jobs, as on the two-core machine the sign-off's CPU budget is set for: with a job on
+# every core the runs slow each other, and their folder times overstate the budget.
+SIGNOFF_JOBS ?= 2
+
 signoff: all
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; exit $$status
 
 test: all pytest rules lvs-bootstrap signoff
 

@@ -20,7 +20,9 @@ vpower_down pd_source 0 pwl(0 0 1n {vdd} 10n {vdd} 10.03n 0)
 .control
 set num_threads=1
 save dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-tran 100p 5.93u
+* A 1 ns print step lets the quiet spans between edges take long steps. Against 100 ps it
+* gave the same figures at tt and ff_hot, and one staircase code moved at ff_hot.
+tran 1n 5.93u
 wrdata codes.txt dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 .endc
 .end

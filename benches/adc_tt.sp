@@ -1,4 +1,4 @@
-adc_tt: DC set through the whole macro with the controller on transistors
+adc_tt: DC set through the whole macro with the controller on transistors, from ready
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -15,9 +15,9 @@ adc_tt: DC set through the whole macro with the controller on transistors
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include dc_inputs.inc
 
-* KLU and a relative tolerance of 1e-3 take this run from about 1.9 s to 0.7 s of CPU
-* a nanosecond. The 100 ps step against 10 ps is checked in the design notes.
-.options reltol=1e-3 klu
+* At reltol 1e-3 steps of up to 100 ps ran through the latch's regeneration and
+* flipped decisions. 3e-4 gives the codes of 1e-4.
+.options reltol=3e-4 klu
 
 * Top plates and bootstrap capacitors float while smp is low at power-up, so a
 * 1 Tohm shunt on every node stands in for junction leakage to give an operating point.
@@ -35,7 +35,7 @@ rreference vrefin_source vrefin 50
 vclock clock_source 0 pulse(0 {vdd} 0 30p 30p 3.095n 6.25n)
 rclock clock_source clock_line 50
 xclock_pin clk clock_line bench_vdd vss sg13g2_buf_2
-vpower_down pd_source 0 pwl(0 0 1n {vdd} 10n {vdd} 10.03n 0)
+vpower_down pd_source 0 0
 rpd pd_source pd_line 50
 xpd_pin pd pd_line bench_vdd vss sg13g2_buf_2
 
@@ -57,16 +57,20 @@ xload0 load0 dout0 bench_vdd vss sg13g2_buf_1
 xload_valid load_valid dvalid bench_vdd vss sg13g2_buf_1
 xload_ready load_ready ready bench_vdd vss sg13g2_buf_1
 
-* The bank starts charged and the bias running, so the run spends its time on the
-* wake count and the conversions rather than on the buffer's slew.
+* The run starts where the wake count ends. The controller's flip-flops start in the state
+* that its gate-level netlist holds just after ready, so the bias and the buffer start
+* settled with en high, and the bank starts charged. The wake count itself runs in the
+* wake bench and in benches/gen_ready_state.py.
+.include $ROOT/build/ctrl/ready_state.inc
 .ic v(xadc.xcore.vref)=0.8 v(xadc.xcore.xswitch_p.bottom)=0 v(xadc.xcore.xswitch_n.bottom)=0
 
 .control
 set num_threads=1
 save dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vdd i(vsupply)
-tran 100p 2.34u
+* A 1 ns print step gives the codes of 100 ps.
+tran 1n 805n
 let supply_power = -i(vsupply)*v(vdd)*1e3
-meas tran power_mw avg supply_power from=1.53u to=2.33u
+meas tran power_mw avg supply_power from=4n to=804n
 wrdata codes.txt dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 .endc
 .end

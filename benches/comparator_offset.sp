@@ -8,8 +8,11 @@ sar_comparator input offset, its spread over common mode and its signed step fro
 .param vdd=1.2 vref=0.8 vcm=0.4
 
 * Each trial samples the input onto floating top plates and makes one decision. A binary
-* search over +-40 mV in nine trials brings the offset to 0.16 mV, first at vcm and then at
-* 0 to 0.4 V. Sources are changed with alter, so the mismatch sample stays the same.
+* search over +-40 mV in nine trials brings the offset to 0.16 mV at vcm. The other common
+* modes search +-5 mV around it in six trials on the same grid, so they land where the wide
+* search would, and a result in the window's outer step is searched again over +-40 mV.
+* A level equal to vcm takes its offset. Sources are changed with alter, so the mismatch
+* sample stays the same.
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -45,26 +48,59 @@ let offsets = vector(6)
 let index = 0
 
 foreach level $&levels
-  alter vcommon dc = $level
-  let low = -40e-3
-  let high = 40e-3
-  let trial = 0
-  while trial < 9
-    let trial = trial + 1
-    let half_p = (low + high)/4
-    let half_n = -half_p
-    alter vhalf_p dc = $&half_p
-    alter vhalf_n dc = $&half_n
-    tran 10p 5.5n
-    let last = length(v(outp)) - 1
-    if v(outp)[last] > v(outn)[last]
-      let high = (low + high)/2
-    else
-      let low = (low + high)/2
-    end
-    destroy all
+  let this_level = $level
+  let found = offsets[0]*1e-3
+  let wide = 1
+  let narrow = 0
+  if index > 0
+    let wide = 0
+    let narrow = 1
   end
-  let offsets[index] = 1e3*(low + high)/2
+  if abs(this_level - vcm_netlist) < 1e-6
+    if index > 0
+      let narrow = 0
+    end
+  end
+  alter vcommon dc = $level
+
+  while wide + narrow > 0
+    * half a step keeps the narrow grid on the wide one
+    let center = found + 0.078125e-3
+    let span = 5e-3
+    let trials = 6
+    if wide > 0
+      let center = 0
+      let span = 40e-3
+      let trials = 9
+    end
+    let low = center - span
+    let high = center + span
+    let trial = 0
+    while trial < trials
+      let trial = trial + 1
+      let half_p = (low + high)/4
+      let half_n = -half_p
+      alter vhalf_p dc = $&half_p
+      alter vhalf_n dc = $&half_n
+      tran 10p 5.5n
+      let last = length(v(outp)) - 1
+      if v(outp)[last] > v(outn)[last]
+        let high = (low + high)/2
+      else
+        let low = (low + high)/2
+      end
+      destroy all
+    end
+    let found = (low + high)/2
+    let wide = 0
+    if abs(found - center) > span - (high - low)
+      let wide = narrow
+    end
+    let narrow = 0
+  end
+
+  * rounded to 1 nV, so that equal offsets reached on the two grids subtract to zero
+  let offsets[index] = floor(1e9*found + 0.5)/1e6
   let index = index + 1
 end
 

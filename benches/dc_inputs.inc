@@ -1,8 +1,9 @@
-* DC set, eight levels over +-90 % of full scale, one a frame after the wake count
+* DC set, eight levels over +-90 % of full scale, one a frame from the first conversion
 * Each level is applied 22 ns after the previous sampling instant and settles
-* long before the next tracking phase starts.
+* long before the next tracking phase starts. adc_tt starts at ready and samples first
+* at 23 ns, so first_change, 78 ns before that instant, is negative.
 .param in0=-0.72 in1=-0.5143 in2=-0.3086 in3=-0.1029 in4=0.1029 in5=0.3086 in6=0.5143 in7=0.72
-.param first_change=1.47u frame=100n edge=1n
+.param first_change=-55n frame=100n edge=1n
 
 vinput_p source_p 0 pwl(0 {vcm+in0/2}
 + {first_change+1*frame} {vcm+in0/2} {first_change+1*frame+edge} {vcm+in1/2}

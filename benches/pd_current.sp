@@ -50,8 +50,9 @@ xadc vinp vinn vrefin clk pd dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dou
 .control
 set num_threads=1
 save vdd i(vsupply)
-tran 100p 300n
-meas tran supply_current avg i(vsupply) from=200n to=300n
+* eight periods, from 50 ns, since the current has settled by 25 ns
+tran 100p 100n
+meas tran supply_current avg i(vsupply) from=50n to=100n
 let current = -supply_current*1e6
 echo "ipd_ua = $&current"
 .endc

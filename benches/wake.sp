@@ -24,7 +24,8 @@ vpower_down pd_source 0 pwl(0 0 1n {vdd} 2u {vdd} 2.00003u 0)
 .control
 set num_threads=1
 save dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xcore.vref
-tran 100p 3.82u
+* a 1 ns print step, whose figures equal those of 100 ps at tt and ff_hot
+tran 1n 3.82u
 wrdata codes.txt dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 wrdata vref.txt xcore.vref
 .endc

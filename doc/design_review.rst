@@ -136,7 +136,7 @@ The landed design was run again on a clean clone, its comparator waveforms were 
    * - T4
      - The sign-off used 4.36 CPU-hours, which two cores cannot finish inside CI's 120 minutes.
      - serious
-     - Relative tolerance per deck where a run at both tolerances gives the same figures, one co-simulated bench per circuit state, and transients no longer than their figures need.
+     - Relative tolerance per deck where a run at both tolerances gives the same figures, one co-simulated bench per circuit state, transients no longer than their figures need, ``adc_tt`` started at ready from the gate-level state of its flip-flops, 1 ns print steps where the figures agree with 100 ps, and two sign-off jobs as on a two-core machine.
      - ``.ci/run`` prints the CPU minutes of every run folder and their sum (scripts/signoff_cpu.py). The sum is still over 120 minutes, and the README gives the last figure.
    * - T5
      - Power-down current is 8.22 µA at ff_hot against the 2 µA stretch row, 6.5 µA of it in the controller's kit cells.
@@ -162,4 +162,4 @@ The landed design was run again on a clean clone, its comparator waveforms were 
      - At a relative tolerance of 1e-3 a top plate converges only to about 0.43 mV, more than the 0.05 mV by which a transition input clears its transition.
      - moderate
      - A deck that resolves less than an LSB keeps 1e-4 unless a run at both tolerances gives the same figures at tt and ff_hot.
-     - ``adc_dc`` at reltol 3e-4 and 1e-4, and ``wake`` and ``pd_current`` at 1e-3 and 1e-4, compared at tt and ff_hot in the design notes (Sign-off cost), with the 10 ps step check of ``adc_dc`` repeated at 3e-4.
+     - ``adc_dc`` at reltol 3e-4 and 1e-4, and ``wake`` and ``pd_current`` at 1e-3 and 1e-4, compared at tt and ff_hot in the design notes (Sign-off cost), with the 10 ps step check of ``adc_dc`` repeated at 3e-4. ``adc_tt`` at 1e-3, 3e-4 and 1e-4 at tt, its only corner, in the design notes (Whole converter), where 1e-3 flipped latch decisions.

@@ -60,6 +60,10 @@ Each entry is a failure met while building rutwake-sar, with what caused it and 
 
 **Full scale read 1.25 LSB low at ff_hot.** The `transitions` bench at ff_hot read 982 at +0.78 V where the line through its codes at ±0.72 V gives 983.25, against the 1 LSB of row `full_scale`. At tt and ss_cold the same row read 0.458 and 0.625 LSB. To tell a bent transfer curve from the quantization of single codes, we converted 16-level staircases 0.4 mV apart around -0.78, -0.72, +0.72 and +0.78 V on copies of the ff_hot `transitions` deck. The 946 to 947 and 76 to 77 transitions sit at +720.0 and -720.0 mV, so both ends of the fit lie on the edge of a step and read half an LSB high, and the line through the transitions near ±0.72 V puts the 982 to 983 transition within 0.04 LSB of where it was found. The converter does not clip at ff_hot; a single code carries up to half an LSB of quantization, and a line through two more codes adds up to about half an LSB again, so row `full_scale` can miss by chance at any corner. Its limit stays, and it stays on the pending list at ff_hot. The `full_scale` bench now converts eight levels 0.35 mV apart around each of the four inputs and judges the transitions near ±0.78 V against the line through those near ±0.72 V (row `full_scale_transition`). Run alone with `signoff sim` at each corner, it gave 0.09, 0.01 and 0.268 LSB at tt, ss_cold and ff_hot.
 
+**adc_tt's latch decisions flipped at reltol 1e-3.** With the redesigned comparator and both drawn cells extracted, `adc_tt` at tt read 73, 204, 324, 455, 569, 699, 826 and 956, an error of 8.6 LSB after the two-point fit, where `adc_dc` converts the same inputs to 73, 198, 323, 449, 574, 700, 825 and 950. A short copy of the deck, whose controller came from a scratch copy of the RTL with a 20-cycle wake count and which saved the comparator's inner nodes, showed the cause. At one decision the top plates stood 3.2 mV apart with topn the higher, dip led din by 9 mV and ln had fallen 47 mV below lp, so the latch was going the right way. The next time step was 87 ps long, and after it lp was at 0.47 V and ln at 0.82 V. The latch regenerates with a time constant of some 10 to 20 ps, and gear's implicit step turns a difference that grows over a step much longer than that into a smaller one of the opposite sign. At reltol 1e-3 the longest step in the 0.2 to 0.8 ns after each fire was 55 to 100 ps. The schematic comparator took steps as long (47 to 74 ps), and its `adc_tt` codes differed from those of `adc_dc` in one level of eight. At reltol 1e-4 the same copy took at most 49 ps there and decided every bit on the side of its top-plate difference. `adc_tt` now runs at reltol 3e-4 with KLU. Started at ready (under Sign-off cost), it reads 73, 198, 323, 449, 574, 700, 825 and 950 at both 3e-4 and 1e-4, the codes of `adc_dc`, with 0.378 and 0.377 mW, and at 1e-3 it still reads 193 and 327 for the second and third levels. `adc_dc` runs at 3e-4 as well, where all 44 codes agreed with 1e-4 at tt (below).
+
+**The comparator's fire moves the top plates apart.** In the four runs of that copy (extracted at 1e-3 and 1e-4, schematic at 1e-3, and extracted with the controller co-simulated at 1e-3), topp rose by 10 to 13 mV and topn by 7 to 9 mV within 0.1 ns of each fire, so the plates moved 2.8 to 4.8 mV apart at every decision from 0.07 V to 0.42 V common mode. It acts as a fixed offset of about 3.5 mV that the two-point fit removes. The comparator benches, whose plates are one capacitor each, show no such step, so its cause lies in how the core loads the two plates, and it was not traced further.
+
 ## Comparator
 
 **Second stage fires at an NMOS threshold.** This was finding T1. The first design's latch (PMOS M7 and M8 gated by din and dip, NMOS tail) regenerated only when dip and din approached vdd - |Vtp|. At 0 V common mode the pair's source sits near 0.64 V, so the drains had to climb past the pair's saturation limit (about its gate plus |Vtp|), the pre-amplifier gain collapsed before the latch decided, and every mismatch after the pair reached the input about three times larger: offset sigma 2.75 mV at 0.4 V and 5.17 mV at 0 V, signed step 0.4 V minus 0 V with a sigma of 2.83 mV, and capture_ns 3.24 ns at ss_cold and 0.45 V. Three attempts on the first design's latch pair M3 and M4 (6 um and 3 um by 1 um) cut the spread row only from 1.76 mV to 1.45 mV and pushed capture_ns past 3.3 ns. The second stage is now StrongARM-like: lp and ln are precharged to vdd in reset by MP1 and MP2, the cross-coupled NMOS M3 and M4 sit on NMOS inputs M7 (gate din) and M8 (gate dip), and PMOS M5 and M6 restore the losing side. Nothing conducts until dip and din pass about an NMOS threshold, where the pair is still saturated at 0 V common mode, and after the decision no current flows. MT2 is gone. A 5 mV step in series with one gate at a time (nominal models, tt) moves the input offset by 4.92 mV for M1 at every common mode, by 1.33 mV at 0 V and 1.02 mV at 0.4 V for M7, by about 0.2 mV for M3 and by nothing measurable for M5: the pre-amplifier gain seen by the second stage is about 4 at 0 V and 5 at 0.4 V, so the threshold difference of M7 and M8 sets the step. They were therefore made 2.4 um2 each (8 um by 0.3 um).
@@ -209,6 +213,28 @@ These benches now cost 82.8 CPU minutes, against 198 minutes for the same rows i
 
 For the step check, a copy of the tt deck that signoff wrote at 3e-4 was run with `tran 10p 1.73u`, which holds the first two conversions. It read 73 and 198, the codes of the 100 ps runs at both tolerances.
 
-## Open
+**adc_tt starts at ready.** The wake count took 240 of the 374 clock periods of `adc_tt`, and with the controller on transistors the time goes into the clock edges. benches/gen_ready_state.py, run by `make`, simulates the synthesized controller at gate level in Icarus with the bench's clock and a power-down release at 10 ns. Icarus rejects the specify blocks of the kit's cell Verilog, so the script writes a copy without them into a scratch folder, driving each cell's delayed inputs from its pins. The gate-level netlist raises ready at the rising edge of 1518.75 ns, and at the falling edge after it the script reads all 41 flip-flops and writes build/ctrl/ready_state.inc, whose `.ic` lines set each flip-flop's slave latch (net5, and net2 opposite). With the clock low the slave latch holds and the master follows D, so the operating point is the controller just after its wake count, with en high, the bias and buffer settled and the bank charged. The deck holds pd low and runs 805 ns, to one period past the eighth dvalid, and the DC set's first change moves from 1.47 us to -55 ns (each level still comes 22 ns after a sampling instant). The wake count on transistors now runs only in the generator's gate-level simulation, which stops with an error if ready never rises; the wake bench runs it co-simulated. At reltol 1e-3 the deck took 1368 s, against 3390 s for the 2.34 us deck in the last CI run, and at 3e-4 and 1e-4, the tolerances that the flipped decisions call for, it took 2013 s and 2842 s, all at tt with six to eight runs sharing the cores. With a 1 ns print step (below) at 3e-4 it read the same eight codes and 0.378 mW in 1706 s with one to four runs beside it.
 
-**The whole macro misses function_tt with the drawn cells.** With the redesigned comparator and both drawn cells extracted, `adc_tt` at tt read 73, 204, 324, 455, 569, 699, 826 and 956, an error of 8.6 LSB after the two-point fit, in a `signoff sim` run and again in the clean-clone CI run. On the schematics of both cells the same deck read 75, 200, 324, 449, 574, 699, 824 and 948 (0.706 LSB, `signoff sim signoff/rutwake_sar.toml adc_tt --corner tt --schematic`). adc_dc converts the extracted cells to 73, 198, 323, 449, 574, 700, 825 and 950 with the controller co-simulated, also at reltol 1e-3 with KLU as adc_tt has, so neither the extraction alone nor the tolerance explains it, and the errors come with the controller on transistors. The wrong codes differ from the right ones in their lowest three or four bits. The cause is not found yet. A run of adc_tt at reltol 1e-4, with KLU kept, did not finish inside the bench's 90 minutes and gave no codes.
+**Print steps of 1 ns.** ngspice caps its time step at the print step, so at 100 ps the quiet spans between clock edges of the co-simulated benches took ten points a nanosecond, and the edges and decisions between 30 and 100. We ran `adc_dc` and `wake` with `tran 1n` beside the committed 100 ps at tt and ff_hot (`signoff sim` runs of copies of the configuration differing in the print step only, on the extracted cells). All figures agree. At ff_hot one staircase code of `adc_dc`, at +779.125 mV, reads 983 with 1 ns against 984 with 100 ps, which moves the 983 to 984 transition by one step but no figure.
+
+| Figure | adc_dc tt 100 ps | tt 1 ns | ff_hot 100 ps | ff_hot 1 ns |
+|---|---|---|---|---|
+| DC set codes | 73 198 323 449 574 700 825 950 | same | 76 200 324 449 574 699 824 948 | same |
+| code_error_lsb | 0.554 | 0.554 | 1.126 | 1.126 |
+| transition_code_error_lsb | 0.858 | 0.858 | 0.253 | 0.253 |
+| full_scale_error_lsb | 0.542 | 0.542 | 0.667 | 0.667 |
+| transition_error_lsb | 0.343 | 0.343 | 0.360 | 0.360 |
+| CPU seconds | 1176 | 1059 | 1184 | 1055 |
+
+| Figure | wake tt 100 ps | tt 1 ns | ff_hot 100 ps | ff_hot 1 ns |
+|---|---|---|---|---|
+| wake_us | 1.608 | 1.608 | 1.608 | 1.608 |
+| codes after ready | 950 950 950 | same | 948 948 948 | same |
+| vref_release_mv, vref_peak_mv | 0.006, 0.06 | same | 0.024, 2.47 | same |
+| CPU seconds | 340 | 248 | 346 | 228 |
+
+**pd_current runs 100 ns.** A copy of the deck that averaged the supply current over 25 to 50, 50 to 100, 100 to 150, 150 to 200 and 250 to 300 ns besides the committed 200 to 300 ns gave 2.3988 uA in every window at tt, 1.0468 to 1.0511 uA at ss_cold and 8.7774 to 8.7784 uA at ff_hot, all at 125 C. The current has settled by 25 ns, so the deck ends at 100 ns and averages the eight periods from 50 ns.
+
+**comparator_offset searched 0.4 V twice.** The bench searched the netlist's common mode, 0.4 V, for offset_mv and then again as the last level of the sweep, nine trials over +-40 mV each time. A level equal to the netlist's common mode now takes that offset, and the other common modes search +-5 mV around it in six trials, on the same 0.156 mV grid, with a result in the window's outer step searched again over the full range. Over the 30 samples at tt every offset, drift and step came out as before (`signoff sim signoff/rutwake_sar.toml comparator_offset --corner tt` in both versions), and the bench took 7.2 CPU minutes against 10.1.
+
+**Two sign-off jobs.** With a job on each of eight cores, the runs slowed each other: `adc_dc` took 28 minutes a corner in the last CI run against 19.6 minutes at tt with five other runs on the machine. The budget is set for a two-core machine, so `make signoff` now runs `signoff run -j 2` (SIGNOFF_JOBS), and each run's folder time is close to its CPU time on such a machine.
