@@ -262,4 +262,4 @@ The tt runs of adc_dc and adc_tt took 1660 s and 2595 s, 1.57 and 1.52 times the
 
 ## Open
 
-**The sign-off budget.** The sign-off needs 189.6 CPU minutes on the machine of the last CI run, against the 120 minutes of the architecture's budget for the drawn core, so two cores need about 95 minutes where the budget plans 80 with installs. No run is over 55 minutes. adc_dc is half the sum, and its wake count holds 12 % of its time points. The levers tried so far, with their checks, are the entries above in this section; the two not taken are xtrtol 7, which moved codes at ff_hot, and the merged unit capacitors, which gained 12 % and lost the operating point.
+**The sign-off budget.** The sign-off needs 189.6 CPU minutes on the machine of the last CI run, against the 120 minutes of the architecture's budget for the drawn core, so two cores need about 95 minutes where the budget plans 80 with installs. No run is over 55 minutes. adc_dc is half the sum, and its wake count holds 12 % of its time points. It stands in signoff/pending as row signoff_cpu. The levers tried so far, with their checks, are the entries under Sign-off cost; the two not taken are xtrtol 7, which moved codes at ff_hot, and the merged unit capacitors, which gained 12 % and lost the operating point.
