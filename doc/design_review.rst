@@ -137,7 +137,7 @@ The landed design was run again on a clean clone, its comparator waveforms were 
      - The sign-off used 4.36 CPU-hours, which two cores cannot finish inside CI's 120 minutes.
      - serious
      - Relative tolerance per deck where a run at both tolerances gives the same figures, one co-simulated bench per circuit state, transients no longer than their figures need, ``adc_tt`` started at ready from the gate-level state of its flip-flops, 1 ns print steps where the figures agree with 100 ps, and two sign-off jobs as on a two-core machine.
-     - ``.ci/run`` prints the CPU minutes of every run folder and their sum (scripts/signoff_cpu.py). The last clean-clone CI run summed 189.6 minutes, over 120, with ``adc_tt`` the longest run at 43.3 minutes, and the budget stays open in the design notes.
+     - ``.ci/run`` prints the CPU minutes of every run folder and their sum (scripts/signoff_cpu.py). The last clean-clone CI run summed 179.6 minutes, over 120, with ``adc_tt`` the longest run at 40.2 minutes, and the budget stays open in the design notes.
    * - T5
      - Power-down current is 8.22 µA at ff_hot against the 2 µA stretch row, 6.5 µA of it in the controller's kit cells.
      - moderate

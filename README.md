@@ -59,7 +59,7 @@ Figures in bold miss their limit. The drawn cells' own configurations gave cmp_d
 
 adc_tt starts from the controller's state just after its wake count, which `make` takes from a gate-level simulation of the synthesized controller (benches/gen_ready_state.py), and it converted the DC set to 73, 198, 323, 449, 574, 700, 825 and 950, the codes that adc_dc gives at tt with the controller co-simulated. The crossings and a five-sample mismatch run of the DC set are in doc/crossings.md.
 
-The benches of that CI run used 189.6 CPU-minutes in all, as `.ci/run` prints it from the run folders: adc_dc 94.2, adc_tt 43.3, wake 18.3, comparator_offset 8.4, pd_current 5.0 and the rest 20.4. That is over the 120 minutes of the sign-off budget, which stays open in signoff/pending as row signoff_cpu (design notes, Open); no run took more than 55 minutes. The same decks took about 1.5 times as long on that machine as in the runs of the design notes before it. The whole of `.ci/run` took 95 min 53 s.
+The benches of that CI run used 179.6 CPU-minutes in all, as `.ci/run` prints it from the run folders: adc_dc 88.4, adc_tt 40.2, wake 17.2, comparator_offset 8.3, pd_current 5.1 and the rest 20.4. That is over the 120 minutes of the sign-off budget, which stays open in signoff/pending as row signoff_cpu (design notes, Open); no run took more than 55 minutes. The same decks took 1.4 to 1.6 times as long on that machine as in the runs of the design notes before it. The whole of `.ci/run` took 90 min 38 s.
 
 ## Layout
 

@@ -239,27 +239,27 @@ For the step check, a copy of the tt deck that signoff wrote at 3e-4 was run wit
 
 **Two sign-off jobs.** With a job on each of eight cores, the runs slowed each other: `adc_dc` took 28 minutes a corner in the last CI run against 19.6 minutes at tt with five other runs on the machine. The budget is set for a two-core machine, so `make signoff` now runs `signoff run -j 2` (SIGNOFF_JOBS), and each run's folder time is close to its CPU time on such a machine.
 
-**Where the time of a co-simulated conversion goes.** The tt run of `adc_dc` in the clean-clone CI run below accepted 145964 time points over its 5.93 us. During the wake count it took about 1170 points every 100 ns, about 36 for each clock half-period, and once converting about 2900 points a frame, of which the ten comparator decisions took about 1800. The median step was 6 ps. The time therefore goes into the clock edges and the latch's regeneration, and a merged deck pays for its wake count in proportion to its clock edges rather than to its quiet span.
+**Where the time of a co-simulated conversion goes.** The tt run of `adc_dc` in the first clean-clone CI run below accepted 145964 time points over its 5.93 us. During the wake count it took about 1170 points every 100 ns, about 36 for each clock half-period, and once converting about 2900 points a frame, of which the ten comparator decisions took about 1800. The median step was 6 ps. The time therefore goes into the clock edges and the latch's regeneration, and a merged deck pays for its wake count in proportion to its clock edges rather than to its quiet span.
 
-**Merging the unit capacitors gained 12 %.** Each cap_cmim instance of the kit is a subcircuit with a 55 mOhm resistor and an internal node, so the DAC's 1024 units add 1022 of the deck's nodes. A copy of the tt deck that the CI run below wrote, with the comparator and switches extracted, cut to 2.5 us and with each bit's units merged into one instance with `m`, took 521 s against 594 s for the same span as committed, run side by side. The merged deck lost its transient operating point (gmin and source stepping failed, though a plain `op` converged), so that copy started from `uic` and its codes were not compared. The units stay one instance each, which the DC-set mismatch run needs in any case.
+**Merging the unit capacitors gained 12 %.** Each cap_cmim instance of the kit is a subcircuit with a 55 mOhm resistor and an internal node, so the DAC's 1024 units add 1022 of the deck's nodes. A copy of the tt deck that the first CI run below wrote, with the comparator and switches extracted, cut to 2.5 us and with each bit's units merged into one instance with `m`, took 521 s against 594 s for the same span as committed, run side by side. The merged deck lost its transient operating point (gmin and source stepping failed, though a plain `op` converged), so that copy started from `uic` and its codes were not compared. The units stay one instance each, which the DC-set mismatch run needs in any case.
 
-**xtrtol 7 moved staircase codes at ff_hot.** Once a deck holds an XSPICE A device, ngspice lowers trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices" in every co-simulated run log), and the control variable `xtrtol` overrides that. We ran `adc_dc` and `wake` with `set xtrtol=7` at tt and ff_hot (`signoff sim signoff/rutwake_sar.toml adc_dc wake --corner tt,ff_hot` in a copy of the project differing only in that line, on the extracted cells) against the runs of the committed decks in the clean-clone CI run below. At tt both benches gave every code and figure of the committed decks, and `adc_dc` took 1145 s against 1655 s with 78614 time points. At ff_hot three codes of `adc_dc` moved by one (+514.3 mV from 824 to 823, and the staircase codes at +779.125 and +780.875 mV from 983 and 985 to 984), and transition_error_lsb read 0.420 against 0.360 LSB, 0.06 LSB apart where the comparison allows 0.05. `wake` at ff_hot had not finished after its 15 minutes, where the committed deck takes 350 s, and a hand run of the same deck was stopped unfinished after 12 minutes. The step check on the tt deck with `tran 10p 1.73u` read 73 and 198, as at trtol 1. Both decks keep ngspice's trtol of 1.
+**xtrtol 7 moved staircase codes at ff_hot.** Once a deck holds an XSPICE A device, ngspice lowers trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices" in every co-simulated run log), and the control variable `xtrtol` overrides that. We ran `adc_dc` and `wake` with `set xtrtol=7` at tt and ff_hot (`signoff sim signoff/rutwake_sar.toml adc_dc wake --corner tt,ff_hot` in a copy of the project differing only in that line, on the extracted cells) against the runs of the committed decks in the first clean-clone CI run below. At tt both benches gave every code and figure of the committed decks, and `adc_dc` took 1145 s against 1655 s with 78614 time points. At ff_hot three codes of `adc_dc` moved by one (+514.3 mV from 824 to 823, and the staircase codes at +779.125 and +780.875 mV from 983 and 985 to 984), and transition_error_lsb read 0.420 against 0.360 LSB, 0.06 LSB apart where the comparison allows 0.05. `wake` at ff_hot had not finished after its 15 minutes, where the committed deck takes 350 s, and a hand run of the same deck was stopped unfinished after 12 minutes. The step check on the tt deck with `tran 10p 1.73u` read 73 and 198, as at trtol 1. Both decks keep ngspice's trtol of 1.
 
-**The sign-off took 189.6 CPU minutes in the clean-clone CI run.** `bash .ci/run` on a clean clone took 95 min 53 s with two sign-off jobs, and `time` gave 187.8 minutes of user CPU for it. The run folders summed to 189.6 minutes, with adc_tt the longest run at 43.3 minutes.
+**The sign-off took 179.6 CPU minutes in the clean-clone CI run.** `bash .ci/run` ran twice on clean clones, with two sign-off jobs each, and gave the same figures for every row. The first run, of the deck changes above before these records, took 95 min 53 s and its run folders summed to 189.6 minutes; the trials of xtrtol and of the merged units ran beside it for about 45 minutes, up to five at a time, while adc_dc ran at ss_cold and ff_hot and wake at all three corners. The second run, with the machine otherwise idle, took 90 min 38 s, and `time` gave 177.5 minutes of user CPU for it. Its run folders summed to 179.6 minutes, with adc_tt the longest run at 40.2 minutes.
 
 | Bench | CPU minutes |
 |---|---|
-| adc_dc, three corners | 94.2 |
-| adc_tt | 43.3 |
-| wake, three corners | 18.3 |
-| comparator_offset, 30 samples | 8.4 |
-| pd_current | 5.0 |
-| switch, in rutwake_sar and sar_bootstrap | 7.6 |
-| comparator, in rutwake_sar and sar_comparator | 7.4 |
+| adc_dc, three corners | 88.4 |
+| adc_tt | 40.2 |
+| wake, three corners | 17.2 |
+| comparator_offset, 30 samples | 8.3 |
+| pd_current | 5.1 |
+| switch, in rutwake_sar and sar_bootstrap | 7.8 |
+| comparator, in rutwake_sar and sar_comparator | 7.1 |
 | comparator_noise, droop, startup, refbuf_loop and the faults | 5.4 |
 
-The tt runs of adc_dc and adc_tt took 1660 s and 2595 s, 1.57 and 1.52 times the 1059 s and 1706 s recorded above for the same decks; lscpu on the machine of this run reads an 8-core AMD EPYC of family 23 at 2.0 GHz. adc_dc at tt shared the machine with adc_tt alone. The trials of xtrtol and of the merged units above ran beside the CI run for about 45 minutes, up to five at a time, while adc_dc ran at ss_cold and ff_hot and wake at all three corners; the CPU that `time` reports is within 2 minutes of the folders' sum, so the waits for a core added little.
+In the second run the tt runs of adc_dc and adc_tt took 1648 s and 2414 s, 1.56 and 1.42 times the 1059 s and 1706 s recorded above for the same decks; lscpu on the machine of both runs reads an 8-core AMD EPYC of family 23 at 2.0 GHz.
 
 ## Open
 
-**The sign-off budget.** The sign-off needs 189.6 CPU minutes on the machine of the last CI run, against the 120 minutes of the architecture's budget for the drawn core, so two cores need about 95 minutes where the budget plans 80 with installs. No run is over 55 minutes. adc_dc is half the sum, and its wake count holds 12 % of its time points. It stands in signoff/pending as row signoff_cpu. The levers tried so far, with their checks, are the entries under Sign-off cost; the two not taken are xtrtol 7, which moved codes at ff_hot, and the merged unit capacitors, which gained 12 % and lost the operating point.
+**The sign-off budget.** The sign-off needs 179.6 CPU minutes on the machine of the last CI run, against the 120 minutes of the architecture's budget for the drawn core, so two cores need about 90 minutes where the budget plans 80 with installs. No run is over 55 minutes. adc_dc is half the sum, and its wake count holds 12 % of its time points. It stands in signoff/pending as row signoff_cpu. The levers tried so far, with their checks, are the entries under Sign-off cost; the two not taken are xtrtol 7, which moved codes at ff_hot, and the merged unit capacitors, which gained 12 % and lost the operating point.
