@@ -1,0 +1,305 @@
+#!/usr/bin/env python3
+"""Fits the real-number model to block runs at the corner and judges it.
+
+Each block deck is a project bench whose own models and cells give way to the
+sign-off's header and netlist, so the extracted comparator and switch are simulated.
+"""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(BENCHES))
+
+from measure.model_run import run_model, write_parameters  # noqa: E402
+from measure.records import codes_of_levels  # noqa: E402
+from measure.sndr import sndr_db  # noqa: E402
+
+KIT_CELLS = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# cells that the sign-off's netlist brings, extracted where drawn
+LISTED = ("sar_bootstrap", "sar_cdac", "sar_comparator", "sar_refbuf", "sar_bias")
+
+UNITS = 512
+TRACKING_UNITS = 40
+UNIT_SIDE_UM = 1.14
+COMMON_MODES = (0.0, 0.1, 0.2, 0.3, 0.4)
+RON_LEVELS_MV = (0, 100, 200, 300, 400, 500, 600, 700, 800)
+RECORD = 1024
+SINE_BIN = 503
+DC_SET_COUNT = 8
+
+# The kit's cap_cmim mismatch is agauss 1 % over the square root of the area in um^2.
+CAP_SIGMA = 0.01 / UNIT_SIDE_UM
+
+CAP_SEED = 1
+NOISE_SEED = 1
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def flattened(path, dropped):
+    """A bench's text with project includes inlined and its own models and listed cells dropped."""
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".lib" or re.match(r"\.param\s+vdd=", line):
+            continue
+        if keyword == ".include":
+            target = words[1].replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+            included = (path.parent / target).resolve() if not target.startswith("/") else pathlib.Path(target)
+            if included.stem in dropped or included == KIT_CELLS:
+                continue
+            if ROOT in included.parents and included.suffix in (".inc", ".spice"):
+                lines.extend(flattened(included, dropped))
+                continue
+            line = f".include {included}"
+        lines.append(line.replace("$ROOT", str(ROOT)))
+    return lines
+
+
+def deck(folder, name, bench, header, netlist, replace=()):
+    body = flattened(BENCHES / bench, LISTED)
+    text = "\n".join([body[0], f".include {header}", f".include {netlist}", f".include {KIT_CELLS}", *body[1:]]) + "\n"
+    for old, new in replace:
+        if old not in text:
+            raise SimulationError(f"{bench} has no '{old}' to change")
+        text = text.replace(old, new)
+    run_folder = folder / name
+    run_folder.mkdir(parents=True, exist_ok=True)
+    (run_folder / "run.sp").write_text(text)
+    return run_folder
+
+
+def spice_init(folder):
+    # the kit's compact models, loaded as the sign-off's own runs load them
+    osdi = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    init_folder = folder / "spice"
+    init_folder.mkdir(parents=True, exist_ok=True)
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+    (init_folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return init_folder
+
+
+def simulate(run_folder):
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(spice_init(run_folder.parent)))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_folder, env=environment,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (run_folder / "run.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*error\b|simulation aborted|timestep too small", log, re.I | re.M):
+        raise SimulationError(f"ngspice failed in {run_folder}, see run.log")
+    return log
+
+
+def figures(log):
+    found = {}
+    for name, value in re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
+        found.setdefault(name, []).append(float(value))
+    return found
+
+
+def one(found, name, where):
+    if name not in found:
+        raise SimulationError(f"{where} printed no {name}")
+    return found[name]
+
+
+def header_at(folder, header, vcm):
+    text = pathlib.Path(header).read_text()
+    text, count = re.subn(r"^\.param vcm=.*$", f".param vcm={vcm}", text, flags=re.M)
+    if count != 1:
+        raise SimulationError("the sign-off header sets no vcm")
+    path = folder / f"header_vcm_{round(vcm * 1000)}mv.spice"
+    path.write_text(text)
+    return path
+
+
+# switch
+
+def switch_parameters(folder, header, netlist):
+    # The step capped at 100 ps gives the same Ron and hold error as the bench's own run,
+    # and 6 to 8 times faster; only the informational stress figure reads low with it.
+    run_folder = deck(folder, "switch", "switch.sp", header, netlist, [("tran 10p 1110n", "tran 10p 1110n 0 100p")])
+    found = figures(simulate(run_folder))
+    parameters = {f"ron_ohm_{index}": one(found, f"ron_{level}mv_ohm", "switch")[0] for index, level in enumerate(RON_LEVELS_MV)}
+
+    # The held plate's largest move over 80 ns of a 0.72 V input swing, taken as feedthrough.
+    hold_error_v = one(found, "hold_error_lsb", "switch")[0] * 0.8 / 512
+    parameters["feedthrough"] = hold_error_v / 0.72
+    parameters["leak_v_per_ns"] = 0.0
+    return parameters
+
+
+# top plate
+
+def top_plate_parameters(folder, header, netlist, vdd):
+    """Unit capacitor from an AC run of one unit, the side's total from the MSB's step on the core."""
+    unit_folder = folder / "unit"
+    unit_folder.mkdir(parents=True, exist_ok=True)
+    (unit_folder / "run.sp").write_text(f"""one DAC unit at the corner
+.include {header}
+vtop top 0 dc 0.4 ac 1
+xunit top 0 cap_cmim w={UNIT_SIDE_UM}u l={UNIT_SIDE_UM}u
+.control
+ac lin 1 1meg 1meg
+let unit_ff = -imag(i(vtop))/(2*pi*1e6)*1e15
+echo "unit_ff = $&unit_ff"
+.endc
+.end
+""")
+    unit_ff = one(figures(simulate(unit_folder)), "unit_ff", "unit")[0]
+
+    core_folder = folder / "top_plate"
+    core_folder.mkdir(parents=True, exist_ok=True)
+    (core_folder / "run.sp").write_text(f"""the core's top plate with the comparator in reset
+.include {header}
+.include {netlist}
+.include {KIT_CELLS}
+.include {ROOT / 'design/sar_core.spice'}
+vsupply vdd 0 {{vdd}}
+vreference vrefin 0 {{vref}}
+ven en 0 {{vdd}}
+vinput_p vinp 0 {{vcm}}
+vinput_n vinn 0 {{vcm}}
+vsample smp 0 pwl(0 {{vdd}} 20n {{vdd}} 20.1n 0)
+vmsb swp8 0 pwl(0 0 40n 0 40.1n {{vdd}})
+xcore vinp vinn vrefin smp 0 swp8 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 en cmp_p cmp_n vdd 0 sar_core
+.ic v(xcore.xswitch_p.bottom)=0 v(xcore.xswitch_n.bottom)=0
+.options reltol=1e-5
+.control
+set num_threads=1
+tran 10p 70n 0 100p
+meas tran before find v(xcore.topp) at=38n
+meas tran after find v(xcore.topp) at=68n
+meas tran reference find v(xcore.vref) at=68n
+let side_ff = 256*{unit_ff}*reference/(before - after)
+echo "side_ff = $&side_ff"
+.endc
+.end
+""")
+    side_ff = one(figures(simulate(core_folder)), "side_ff", "top_plate")[0]
+    return {"unit_ff": unit_ff, "parasitic_ff": side_ff - UNITS * unit_ff}
+
+
+# comparator
+
+def comparator_parameters(folder, header, netlist):
+    parameters = {}
+    delays = {}
+    for vcm in (0.0, 0.4):
+        corner_header = header_at(folder, header, vcm)
+        for vdiff in ("1m", "0.1m"):
+            name = f"delay_{round(vcm * 1000)}mv_{vdiff.replace('.', '')}"
+            run_folder = deck(folder, name, "comparator.sp", corner_header, netlist, [(".param vdiff=1m", f".param vdiff={vdiff}")])
+            delays[vcm, vdiff] = max(one(figures(simulate(run_folder)), "delay_ns", name))
+
+    # the slower common mode sets both
+    slow = max((0.0, 0.4), key=lambda vcm: delays[vcm, "1m"])
+    parameters["delay_ns_1mv"] = delays[slow, "1m"]
+    parameters["delay_tau_ns"] = (delays[slow, "0.1m"] - delays[slow, "1m"]) / math.log(10)
+
+    run_folder = deck(folder, "offset", "comparator_offset.sp", header, netlist)
+    log = simulate(run_folder)
+    sweep = re.search(r"common mode \(mV\): ([^\"\n]*)", log)
+    offsets = [float(value) for value in sweep[1].strip("\"").split()] if sweep else []
+    if len(offsets) != len(COMMON_MODES):
+        raise SimulationError("the offset run printed no offset for every common mode")
+    for index, offset in enumerate(offsets):
+        parameters[f"offset_mv_{index}"] = offset
+
+    for index, vcm in enumerate(COMMON_MODES):
+        run_folder = deck(folder, f"noise_{index}", "comparator_noise.sp", header_at(folder, header, vcm), netlist)
+        parameters[f"noise_mv_{index}"] = one(figures(simulate(run_folder)), "noise_mv", f"noise at {vcm} V")[0]
+    return parameters
+
+
+# reference
+
+def conversion_charge_units(p_bits, n_bits, side_units):
+    """Charge drawn from vref in units of Cu times vref, as each bottom plate leaves vref."""
+    charge = 0.0
+    for bits in (p_bits, n_bits):
+        at_reference = UNITS
+        for weight in bits:
+            at_reference -= weight
+            charge += at_reference * weight / side_units
+    return charge
+
+
+def reference_parameters(folder, header, netlist, unit_ff, parasitic_ff, vref):
+    run_folder = deck(folder, "droop", "droop.sp", header, netlist)
+    droop_mv = one(figures(simulate(run_folder)), "droop_mv", "droop")[0]
+
+    # droop.sp converts code 512: the MSB on the P side, then bits 7 to 0 on the N side.
+    side_units = UNITS + parasitic_ff / unit_ff
+    charge_pc = conversion_charge_units([256], [128, 64, 32, 16, 8, 4, 2, 1], side_units) * unit_ff * 1e-3 * vref
+    return {"ref_cap_pf": charge_pc / droop_mv * 1e3, "droop_mv": droop_mv}
+
+
+# transistor DC set
+
+def transistor_dc_set(folder, header, netlist, vdd):
+    # adc_dc up to its DC set's last code, which comes 150 ns after that level's change
+    found = re.search(r"first_change=([0-9.]+)u", (BENCHES / "adc_dc_inputs.inc").read_text())
+    if not found:
+        raise SimulationError("adc_dc_inputs.inc gives no first_change in us")
+    end_us = float(found[1]) + DC_SET_COUNT * 0.1 + 0.06
+    run_folder = deck(folder, "dc_set", "adc_dc.sp", header, netlist, [("tran 1n 5.93u", f"tran 1n {end_us:.3f}u")])
+    simulate(run_folder)
+    return codes_of_levels(BENCHES / "adc_dc_inputs.inc", DC_SET_COUNT, run_folder / "codes.txt", vdd)
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vref = float(os.environ["SIGNOFF_VREF"])
+    vcm = float(os.environ["SIGNOFF_VCM"])
+
+    parameters = {"vref_v": vref, "vcm_v": vcm}
+    parameters.update(top_plate_parameters(folder, header, netlist, vdd))
+    parameters.update(switch_parameters(folder, header, netlist))
+    parameters.update(comparator_parameters(folder, header, netlist))
+    reference = reference_parameters(folder, header, netlist, parameters["unit_ff"], parameters["parasitic_ff"], vref)
+    parameters["ref_cap_pf"] = reference["ref_cap_pf"]
+    parameters.update({"cap_sigma": CAP_SIGMA, "cap_seed": CAP_SEED, "noise_seed": NOISE_SEED})
+
+    levels, transistor_codes = transistor_dc_set(folder, header, netlist, vdd)
+
+    # The transistor run has neither mismatch nor noise, so the model's DC set runs without them too.
+    quiet = dict(parameters, cap_sigma=0.0, **{f"noise_mv_{index}": 0.0 for index in range(len(COMMON_MODES))})
+    model_codes = run_model(quiet, "dc", folder / "model_dc", inputs=levels)
+
+    write_parameters(parameters, folder / "model_params.txt")
+    sine_codes = run_model(parameters, "sine", folder / "model_sine")
+
+    for name, value in parameters.items():
+        print(f"parameter {name}: {value:.6g}")
+    print(f"droop_at_code_512_mv = {reference['droop_mv']:.4f}")
+    for level, transistor, model in zip(levels, transistor_codes, model_codes):
+        label = f"{level * 1e3:+.1f}".replace("+", "p").replace("-", "m").replace(".", "_")
+        print(f"transistor_code_at_{label}mv = {transistor}")
+        print(f"model_code_at_{label}mv = {model}")
+    mad = sum(abs(transistor - model) for transistor, model in zip(transistor_codes, model_codes)) / len(levels)
+    print(f"mad_lsb = {mad:.3f}")
+    print(f"sndr_db = {sndr_db(sine_codes, SINE_BIN):.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
