@@ -7,7 +7,7 @@ LAYOUT := build/layout
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layout lvs-bootstrap plots rules sim test pytest signoff crossings mismatch clean
+.PHONY: all layout lvs-bootstrap plots rules sim test pytest signoff crossings mismatch linearity ctrl-bench clean
 
 all: design/sar_cdac.spice benches/adc_dc_inputs.inc $(CTRL)/sar_ctrl.spice $(CTRL)/sar_ctrl.vvp $(CTRL)/ready_state.inc layout
 
@@ -92,6 +92,15 @@ crossings: all
 
 mismatch: all
 	signoff sim crossings/crossings.toml adc_dc --corner tt --samples 5 --out build/crossings/mismatch
+
+# The model bench of the last `signoff run` leaves its parameters in these run folders.
+MODEL_RUNS ?= build/signoff/rutwake_sar/spec/model
+
+linearity:
+	python3 scripts/model_linearity.py $(MODEL_RUNS) doc/model_inl_dnl.png
+
+ctrl-bench: $(CTRL)/sar_ctrl.spice
+	sh rtl/tb/run_ctrl_bench.sh
 
 clean:
 	rm -rf build

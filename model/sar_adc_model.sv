@@ -19,6 +19,7 @@ module sar_analog_model (
     localparam int COMMON_MODE_POINTS = 5;
     localparam real DELAY_FLOOR_NS = 0.05;
     localparam real DELAY_CEILING_NS = 1000.0;
+    localparam real RUNT_NS = 0.001;
 
     // parameters
     real vref_v, vcm_v, unit_ff, parasitic_ff, cap_sigma, leak_v_per_ns, feedthrough, ref_cap_pf;
@@ -44,7 +45,7 @@ module sar_analog_model (
     logic [BITS-1:0] plates_p, plates_n;
 
     // comparator state
-    integer fire_id, arrival_p, arrival_n, decision;
+    integer decision;
     real last_vd, last_delay_ns;
 
     function automatic real table_lookup(input real x, input real step, input int points, input int which);
@@ -169,9 +170,6 @@ module sar_analog_model (
         plates_n = '0;
         at_vref_ff_p = units_ff_p;
         at_vref_ff_n = units_ff_n;
-        fire_id = 0;
-        arrival_p = 0;
-        arrival_n = 0;
         decision = 0;
         cmp_p = 0;
         cmp_n = 0;
@@ -267,9 +265,15 @@ module sar_analog_model (
     endfunction
 
     // comparator
-    always @(posedge cmp_clk) begin
+    // The output changes in the active region, not as a delayed nonblocking update: an
+    // update that lands among the controller's flip-flop updates at a clock edge sets and
+    // resets a bit latch in one time step, and the zero-delay latch then oscillates.
+    always @(posedge cmp_clk) begin : decide
         real plate_p, plate_n, common_mode, vd, delay_ns;
         integer sign;
+
+        // A cmp_clk pulse shorter than a picosecond (a zero-delay glitch) is no decision
+        #(RUNT_NS);
         plate_p = held_plate(top_p, vinp, hold_input_p);
         plate_n = held_plate(top_n, vinn, hold_input_n);
         common_mode = (plate_p + plate_n) / 2;
@@ -287,19 +291,18 @@ module sar_analog_model (
         last_vd = vd;
         last_delay_ns = delay_ns;
         decision = decision + 1;
-        fire_id = fire_id + 1;
-        if (sign > 0) arrival_p <= #(delay_ns) fire_id;
-        else arrival_n <= #(delay_ns) fire_id;
+        #(delay_ns > RUNT_NS ? delay_ns - RUNT_NS : 0.0);
+        if (cmp_clk === 1'b1) begin
+            if (sign > 0) cmp_p = 1;
+            else cmp_n = 1;
+        end
     end
 
     always @(negedge cmp_clk) begin
-        fire_id = fire_id + 1;
+        disable decide;
         cmp_p = 0;
         cmp_n = 0;
     end
-
-    always @(arrival_p) if (cmp_clk === 1'b1 && arrival_p == fire_id) cmp_p = 1;
-    always @(arrival_n) if (cmp_clk === 1'b1 && arrival_n == fire_id) cmp_n = 1;
 
 endmodule
 

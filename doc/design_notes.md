@@ -16,6 +16,12 @@ Each entry is a failure met while building rutwake-sar, with what caused it and 
 
 **A late decision could set both sides of a bit.** This was finding S3 of the second review. Each bit now has one cross-coupled latch, and the timeout enters it as a forced 0, so plate drive and dout come from the same single result. The `transitions` bench converts inputs 0.05 mV above the 512 and 768 transitions. At tt it read 512 and 755 with a fitted error of 0.47 LSB (row `transition_error`).
 
+**A decision in the time step of its timeout edge hung Icarus.** The first model raised its comparator output through a delayed nonblocking assignment. When that update came due at the rising edge that ends the decision's window, Icarus applied it among the controller's own flip-flop updates, so the bit latch saw its set request and the timeout's reset request in one time step, and the zero-delay pair of kit NOR gates oscillated without end. The model now raises its outputs in the active region, after a plain delay, and the controller bench's frames with a decision 10 ps before, at and 10 ps after the timeout edge finish, with each bit on one side only.
+
+**A zero-width cmp_clk pulse follows a decision at its timeout edge.** In those frames Icarus updates window before the pending flag reaches armed, so fire and cmp_clk pulse for zero time at the rising edge before the next bit fires at the falling edge. The controller bench counts these pulses apart from the fires (10 in its run) and the model takes no decision from a pulse shorter than 1 ps. In the synthesized controller window and pending switch on the same edge, so the same race depends on their clock-to-output delays; it has not been simulated with gate delays, and the flow's timing does not look at glitches on fire.
+
+**The synchroniser counts an edge at reset release.** The clock gate passes clk as soon as the controller's pd input falls, so a release while clk is high is a rising edge of the gated clock, and en then rises one clk edge after the release instead of two. Every flip-flop but the synchroniser's first loads its reset value on that edge. The controller bench counts gated clock edges from the release, two to en and 240 more to ready.
+
 ## Sampling switch
 
 **The bootstrap well found a second operating point.** The isolated p-well under the boosted devices is also the capacitor's bottom plate, and the operating point could settle with it below vss. Every deck that holds sar_bootstrap starts both wells at vss with `.ic`.
@@ -126,6 +132,10 @@ Magic finds 48.56 fF of wiring in all. dip carries 11.14 fF and din 11.13 fF, of
 **The first complete drawing had an offset.** The clk track ran beside ln and not lp, 0.88 fF to ln against under 0.5 fF to lp, and the Metal3 of dip started 0.9 um higher than that of din. At ss_cold and 0.45 V the extracted cell captured +1 mV in 2.54 ns and -1 mV in 2.80 ns, where the schematic gives 2.51 ns for both (`signoff sim signoff/sar_comparator.toml comparator --corner ss_cold --at vcm=0.45`, with and without `--schematic`). lp and ln now cross at the axis, lp over a Metal3 jumper and ln under a Metal1 one, so that the latch channel is a mirror image. clk reaches as far right as lp's track reaches left, and dip and din both start at the height of the upper dip strap. The two signs now differ by 2 ps, 2.608 ns against 2.610 ns.
 
 **The input tracks coupled the inputs.** With the tracks interleaved as inn, inp, inn, inp, Magic found 4.01 fF between inp and inn and about 6.1 fF of wiring on each. The order inp, inn, inn, inp keeps every upper and lower gate apart in its column with only two neighbouring pairs of different inputs, and gives the figures above. The revision that removed the offset also moved dip and din from 0.3 um to 0.6 um off the axis and the tail risers from 0.9 um to 1.5 um, which took dip's coupling to tail from 4.59 fF to 4.03 fF and to din from 2.61 fF to 1.54 fF.
+
+## Model
+
+**The model's clock ran at 6.26 ns.** The first model testbench used a time precision of 10 ps, so its half period of 3.125 ns rounded to 3.13 ns and a frame took 100.16 ns. The sine at bin 503 was then no longer coherent, and the SNDR of the typical parameters read -12 dB. The model and its benches now use a precision of 1 ps, and the same run reads 58.1 dB (model/sar_adc_model_tb.sv, tests/cases/model_params_typical.txt).
 
 ## Sign-off cost
 
