@@ -46,7 +46,6 @@ module sar_analog_model (
 
     // comparator state
     integer decision;
-    real last_vd, last_delay_ns;
 
     function automatic real table_lookup(input real x, input real step, input int points, input int which);
         real position, fraction, low, high;
@@ -288,8 +287,6 @@ module sar_analog_model (
             if (override_delay_ns[decision] >= 0) delay_ns = override_delay_ns[decision];
             if (override_sign[decision] != 0) sign = override_sign[decision];
         end
-        last_vd = vd;
-        last_delay_ns = delay_ns;
         decision = decision + 1;
         #(delay_ns > RUNT_NS ? delay_ns - RUNT_NS : 0.0);
         if (cmp_clk === 1'b1) begin
