@@ -7,7 +7,7 @@ LAYOUT := build/layout
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layout lvs-bootstrap plots rules sim test pytest signoff crossings mismatch clean
+.PHONY: all layout lvs-bootstrap plots rules sim test pytest signoff crossings mismatch flow clean
 
 all: design/sar_cdac.spice benches/adc_dc_inputs.inc $(CTRL)/sar_ctrl.spice $(CTRL)/sar_ctrl.vvp $(CTRL)/ready_state.inc layout
 
@@ -40,7 +40,7 @@ $(LAYOUT)/sar_comparator.gds: layout/sar_comparator.tcl
 	$(MAGIC) layout/sar_comparator.tcl > $(LAYOUT)/sar_comparator.log 2>&1
 	test -s $@
 
-plots: $(DRAWN:%=doc/%_layout.png)
+plots: $(DRAWN:%=doc/%_layout.png) doc/controller_flow.png
 
 doc/sar_bootstrap_layout.png: $(LAYOUT)/sar_bootstrap.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@
@@ -67,6 +67,18 @@ $(CTRL)/ready_state.inc: $(CTRL)/sar_ctrl_syn.v benches/gen_ready_state.py
 $(CTRL)/sar_ctrl.vvp: rtl/sar_ctrl.sv rtl/sim/kit_cells.sv
 	mkdir -p $(CTRL)
 	iverilog -g2012 -o $@ $^
+
+# The controller through the kit's OpenROAD flow, at its slow and fast corners
+FLOW_GDS := build/flow/results/ihp-sg13g2/sar_ctrl/base/6_final.gds
+
+flow:
+	python3 flow/ctrl_flow.py
+
+$(FLOW_GDS):
+	python3 flow/ctrl_flow.py
+
+doc/controller_flow.png: $(FLOW_GDS) layout/plot.py
+	$(PYTHON) layout/plot.py $< $@ 600 600
 
 sim: all
 	signoff sim $(CONFIG) adc_tt --corner tt

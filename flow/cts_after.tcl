@@ -1,0 +1,1 @@
+unset_disable_timing $::fire_inputs

@@ -16,6 +16,16 @@ Each entry is a failure met while building rutwake-sar, with what caused it and 
 
 **A late decision could set both sides of a bit.** This was finding S3 of the second review. Each bit now has one cross-coupled latch, and the timeout enters it as a forced 0, so plate drive and dout come from the same single result. The `transitions` bench converts inputs 0.05 mV above the 512 and 768 transitions. At tt it read 512 and 755 with a fitted error of 0.47 LSB (row `transition_error`).
 
+**The flow left the kept kit cells unpowered.** OpenROAD's global_connect skips every dont_touch instance, so in the first run of the controller's flow all 66 kit cells that the RTL instantiates had no VDD or VSS in the placed database. flow/keep_cells.tcl now joins the supplies before it sets dont_touch, and the routed database of `ctrl_flow` has no unconnected supply pin.
+
+**The resizer stopped on clear's fanout.** clear drives the twenty nor3 gates of the bit latches, over the kit's fanout limit of 8, and the resizer cannot put a buffer in front of a dont_touch pin, so global placement stopped with RSZ-3006. flow/keep_cells.tcl splits clear over three sg13g2_buf_2 before the latches become dont_touch. The SPICE view from rtl/synth.tcl still drives all twenty from the flip-flop.
+
+**The clock tree builder crashed in the fire logic.** gated_clk also enters the logic that arms each window and fires the comparator, and the tree builder followed it through the request gates into the latches' loops, then stopped with a segmentation fault while balancing latency, even with the loops' arcs disabled. flow/cts_before.tcl disables the gated clock's two data inputs while the tree is built and flow/cts_after.tcl restores them, and the tree is built with -no_insertion_delay, since the balancing still crashed on the inverter that clocks the falling-edge register.
+
+**The flow's final report never ended.** After the timing report, final_report.tcl saves images through the GUI, which stopped on a dummy clock load's floating output (GUI-0111) and waited for seven minutes until we stopped it. flow/corner_slack.tcl, which runs just before, now ends the step.
+
+**The capture path takes longer than its budget line.** The architecture gives capture and driver 0.3 ns. In `ctrl_flow` (routed, slow corner, 5 % derate) cmp_n to swn[2] takes 1.47 ns through the capture buffer, the request gates, the latch and the plate driver. It still meets the 1.95 ns left of the bit cycle, with 0.38 ns to spare. The forced 0 after a timeout misses its half-period budget by 0.26 ns at the slow corner, counted without the falling-edge fire's own delay; flow_setup stays pending with that figure.
+
 ## Sampling switch
 
 **The bootstrap well found a second operating point.** The isolated p-well under the boosted devices is also the capacitor's bottom plate, and the operating point could settle with it below vss. Every deck that holds sar_bootstrap starts both wells at vss with `.ic`.
