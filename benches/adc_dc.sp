@@ -14,6 +14,10 @@ adc_dc: DC set, inputs near transitions and full-scale staircases through sar_co
 
 vpower_down pd_source 0 pwl(0 0 1n {vdd} 10n {vdd} 10.03n 0)
 
+* The input levels are timed from the release at 10 ns, so the controller leaves reset
+* with pd here. The wake bench puts sar_power's held reset in this path.
+vcontroller_pd controller_pd pd 0
+
 * The bank starts charged here; the wake bench starts it at vdd and empties it in sleep.
 .ic v(xcore.vref)=0.8
 

@@ -11,6 +11,7 @@ adc_tt: DC set through the whole macro with the controller on transistors, from 
 .include ../design/sar_comparator.spice
 .include ../design/sar_refbuf.spice
 .include ../design/sar_bias.spice
+.include ../design/sar_power.spice
 .include $ROOT/build/ctrl/sar_ctrl.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include dc_inputs.inc
@@ -63,14 +64,16 @@ xload_ready load_ready ready bench_vdd vss sg13g2_buf_1
 * wake bench and in benches/gen_ready_state.py.
 .include $ROOT/build/ctrl/ready_state.inc
 .ic v(xadc.xcore.vref)=0.8 v(xadc.xcore.xswitch_p.bottom)=0 v(xadc.xcore.xswitch_n.bottom)=0
+.ic v(xadc.vctrl)={vdd}
 
 .control
 set num_threads=1
-save dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vdd i(vsupply)
+save dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vdd xadc.vctrl i(vsupply)
 * A 1 ns print step gives the codes of 100 ps.
 tran 1n 805n
 let supply_power = -i(vsupply)*v(vdd)*1e3
 meas tran power_mw avg supply_power from=4n to=804n
+meas tran vctrl_min_v min v(xadc.vctrl) from=4n to=804n
 wrdata codes.txt dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 .endc
 .end

@@ -6,6 +6,7 @@
 .include ../design/sar_comparator.spice
 .include ../design/sar_refbuf.spice
 .include ../design/sar_bias.spice
+.include ../design/sar_power.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies
@@ -30,7 +31,8 @@ xcapture_p decision_p cmp_p vdd vss sg13g2_buf_4
 xcapture_n decision_n cmp_n vdd vss sg13g2_buf_4
 
 * Bridge delays are set to 1 ps, since the kit cells around them carry the real delays.
-ato_digital [clk pd decision_p decision_n] [digital_clk digital_pd digital_p digital_n] to_digital
+* The controller's reset is controller_pd, which each deck drives.
+ato_digital [clk controller_pd decision_p decision_n] [digital_clk digital_pd digital_p digital_n] to_digital
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
 actrl [digital_clk digital_pd digital_p digital_n]

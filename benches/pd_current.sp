@@ -11,11 +11,12 @@ pd_current: the whole macro in power-down with the clock running at its pin
 .include ../design/sar_comparator.spice
 .include ../design/sar_refbuf.spice
 .include ../design/sar_bias.spice
+.include ../design/sar_power.spice
 .include $ROOT/build/ctrl/sar_ctrl.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* A relative tolerance of 1e-3, as in adc_tt. KLU is left out, because with it the
-* operating point found a singular matrix in the unpowered controller.
+* A relative tolerance of 1e-3. KLU is left out: with the controller's supply switched off
+* it gave the same figures at tt and ff_hot in the same time, and gained nothing.
 .options reltol=1e-3
 
 * supplies
@@ -49,11 +50,12 @@ xadc vinp vinn vrefin clk pd dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dou
 
 .control
 set num_threads=1
-save vdd i(vsupply)
+save vdd xadc.vctrl i(vsupply)
 * eight periods, from 50 ns, since the current has settled by 25 ns
 tran 100p 100n
 meas tran supply_current avg i(vsupply) from=50n to=100n
 let current = -supply_current*1e6
 echo "ipd_ua = $&current"
+meas tran vctrl_v avg v(xadc.vctrl) from=50n to=100n
 .endc
 .end

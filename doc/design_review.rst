@@ -142,7 +142,7 @@ The landed design was run again on a clean clone, its comparator waveforms were 
      - Power-down current is 8.22 µA at ff_hot against the 2 µA stretch row, 6.5 µA of it in the controller's kit cells.
      - moderate
      - The controller's supply is switched off in power-down, with clamps on its outputs and a held reset.
-     - ``pd_current``, pending until sar_power is built.
+     - ``pd_current`` at 125 C: 0.435, 0.115 and 1.597 µA at tt, ss_cold and ff_hot with sar_power in place (design notes, Controller supply).
    * - U1
      - The model plan sampled the input on the top plates only, while the DAC also samples it on the 40 tracking units, which puts the model about 36 codes off at ±0.72 V.
      - serious
@@ -151,13 +151,13 @@ The landed design was run again on a clean clone, its comparator waveforms were 
    * - U2
      - With the model and its fault at their real cost the sign-off would reach 140 to 150 CPU-minutes.
      - moderate
-     - The model is budgeted at its real cost, ``pd_current`` runs at a relaxed tolerance without KLU, which lost its operating point, and the wake bench ends two codes after its figure.
-     - ``.ci/run``'s CPU sum; the model, its fault and sar_power are not built yet.
+     - The model is budgeted at its real cost, ``pd_current`` runs at a relaxed tolerance without KLU, which gained nothing once the controller's supply was switched, and the wake bench ends two codes after its figure.
+     - ``.ci/run``'s CPU sum; the model and its fault are not built yet.
    * - U3
      - A controller header sized for the edge peaks leaks 2.2 to 4.5 µA when off at ff_hot.
      - moderate
      - The header is sized for the average current, with MOS capacitance on the switched supply for the edges.
-     - ``pd_current`` with the switched supply printed, pending until sar_power is built.
+     - ``pd_current`` prints the switched supply in power-down (13 to 42 mV), and ``adc_tt`` its lowest level while converting.
    * - U4
      - At a relative tolerance of 1e-3 a top plate converges only to about 0.43 mV, more than the 0.05 mV by which a transition input clears its transition.
      - moderate

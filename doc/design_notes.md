@@ -16,6 +16,52 @@ Each entry is a failure met while building rutwake-sar, with what caused it and 
 
 **A late decision could set both sides of a bit.** This was finding S3 of the second review. Each bit now has one cross-coupled latch, and the timeout enters it as a forced 0, so plate drive and dout come from the same single result. The `transitions` bench converts inputs 0.05 mV above the 512 and 768 transitions. At tt it read 512 and 755 with a fitted error of 0.47 LSB (row `transition_error`).
 
+## Controller supply
+
+sar_power (design/sar_power.spice) switches the controller's supply off in power-down, holds the controller in reset until that supply is back, and clamps every controller output that another block sees. In design/sar_adc.spice its reset output drives sar_ctrl's pd pin and vctrl is sar_ctrl's vdd, so sar_ctrl's ports are unchanged. Everything but the header's drain side, the bank and the controller runs from vdd and stays on in power-down: the pd input buffer, the delay and the clamps.
+
+| Port | Direction | Description |
+|---|---|---|
+| pd | input | the macro's power-down pin |
+| reset | output | pd, with its fall held back by 37 to 54 ns, to sar_ctrl's pd |
+| vctrl | supply | the controller's switched supply |
+| en, smp, cmp_clk, swp8 to swp0, swn8 to swn0, dout9 to dout0, dvalid, ready | clamped | the controller's outputs, pulled to vss while reset is high |
+| vdd, vss | supply | always on |
+
+**Header, bank and delay sizes.** The figures for single devices come from hand operating-point and AC runs of one device at each corner. An lv PMOS with the full supply across it and its gate at its source leaks 12.1, 3.19, 1.87 and 1.23 nA/um at 0.13, 0.2, 0.3 and 0.5 um length at ff and 125 C, and at 0.2 um its on-resistance at 10 mV across is 3250, 3640 and 2930 ohm um at tt, ss_cold and ff_hot. The header MH is therefore 90 um at 0.2 um: 36, 40 and 33 ohm, which drop 11, 12 and 10 mV at the controller's average 0.3 mA, and 0.29 uA off at ff_hot, where a header for the edge peaks would leak 2.2 to 4.5 uA (finding U3). The edges draw about 1.6 pC a period, which the bank MB supplies: 400 PMOS devices of 10 um by 2 um, 8000 um2 at 12.5 fF/um2, or 100 pF, which lose 16 mV a period if the header gave nothing. The bank is a PMOS because its gate leaks 0.50 nA/um2 at ff_hot where an NMOS gate leaks 5.4 nA/um2, 4 uA against 43 uA while the controller runs. The held reset is a ramp through a 100 kohm rppd resistor RR onto a 0.49 pF cap_cmim CR, fed through the switch MRP only while pd is low, so the delay draws nothing in power-down. MRN empties the ramp when pd rises, and an inverter and a buffer square it.
+
+Hand runs of sar_power with the synthesized controller on transistors on vctrl, the clock running and pd released at 10 ns gave the release below. The delay is measured from pd's fall to reset's fall at half supply, and it is the same within 0.1 ns with sar_power alone and a 4 kohm load on vctrl, where reset rose 1.6, 2.7 and 1.1 ns after pd at tt, ss_cold and ff_hot. The held reset outlasts the supply's settling by 18 to 32 ns at every corner.
+
+| Corner | vctrl within 10 mV of vdd | reset falls | Peak supply current | Lowest vctrl from 60 to 100 ns |
+|---|---|---|---|---|
+| tt | 20.1 ns | 44.0 ns | 10.4 mA | 1.192 V |
+| ss_cold | 21.9 ns | 53.6 ns | 7.0 mA | 1.072 V |
+| ff_hot | 18.9 ns | 37.0 ns | 14.4 mA | 1.310 V |
+
+The peak is the bank charging through the header just after the release; the benches' supply is ideal, so it shows nowhere else. When pd rises the bank is still charged and the controller, already in reset with its outputs clamped, drains it by its own leakage, which at the 6.5 uA of ff_hot would take about 20 us. That estimate was not simulated, and pd_current's operating point is the drained state.
+
+**Power-down current.** `signoff sim signoff/rutwake_sar.toml pd_current --corner C --at temp=125` on the committed deck gave the figures below. vctrl falls to tens of mV, since the controller's cells leak far more than the off header supplies. The same hand release run at ff_hot drew 0.36 uA while pd was high, from sar_power and the controller together, so about 1.24 uA of the 1.597 uA is in the analog core. The stretch row is met at every corner and has left the pending list.
+
+| Corner | ipd_ua at 125 C | vctrl_v | CPU minutes |
+|---|---|---|---|
+| tt | 0.435 | 0.0178 | 1.87 |
+| ss_cold | 0.115 | 0.0418 | 1.80 |
+| ff_hot | 1.597 | 0.0127 | 1.80 |
+
+**KLU gained nothing in pd_current.** Finding U2 planned KLU with reltol 1e-3 for the power-down bench. The deck already ran at 1e-3, and with KLU added it gave 0.43472 against 0.43468 uA at tt and 1.5974 against 1.5973 uA at ff_hot, with vctrl the same, in 1.85 against 1.87 and 1.86 against 1.80 CPU minutes on the shared machine. Both solvers went through gmin stepping, and KLU first met a singular matrix at swp7 at tt. The deck keeps the default solver. Three corners now cost about 5.5 CPU minutes, against 9.0 in the table under Sign-off cost; we did not trace why.
+
+**The wake bench sees the held reset.** benches/cosim_core.inc now bridges controller_pd to the co-simulated controller. The wake deck drives it from sar_power's reset, with sar_power's clamps on the kit cells that stand in for the controller's outputs, and adc_dc ties it to pd with a 0 V source, since its input levels are timed from the release at 10 ns. The codes after the release therefore come later by the held reset rounded up to a rising clock edge, 56 ns at ss_cold, so the wake deck now ends at 3.875 us, 11.4 ns after the third code's strobe at ss_cold.
+
+`signoff sim signoff/rutwake_sar.toml wake --corner C` on the committed deck gave the figures below, against 1.608 us at every corner before. The CPU minutes were taken with three to four other runs on the machine, against 4.1 to 4.3 minutes in the table under Sign-off cost; the deck is 55 ns longer, and the rest of the difference was not traced.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| wake_us (wake, wake_charged) | 1.652 | 1.665 | 1.646 |
+| codes after ready | 950 950 950 | 952 952 952 | 948 948 948 |
+| vref_release_mv | 0.006 | 0.006 | 0.024 |
+| vref_peak_mv | 0.06 | -1.78 | 2.47 |
+| CPU minutes | 7.11 | 6.73 | 6.85 |
+
 ## Sampling switch
 
 **The bootstrap well found a second operating point.** The isolated p-well under the boosted devices is also the capacitor's bottom plate, and the operating point could settle with it below vss. Every deck that holds sar_bootstrap starts both wells at vss with `.ic`.
