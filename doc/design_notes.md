@@ -18,17 +18,17 @@ Each entry is a failure met while building rutwake-sar, with what caused it and 
 
 ## Controller supply
 
-sar_power (design/sar_power.spice) switches the controller's supply off in power-down, holds the controller in reset until that supply is back, and clamps every controller output that another block sees. In design/sar_adc.spice its reset output drives sar_ctrl's pd pin and vctrl is sar_ctrl's vdd, so sar_ctrl's ports are unchanged. Everything but the header's drain side, the bank and the controller runs from vdd and stays on in power-down: the pd input buffer, the delay and the clamps.
+sar_power (design/sar_power.spice) switches the controller's supply off in power-down, holds the controller in reset until that supply is back, and clamps every controller output that another block sees. In design/sar_adc.spice its reset output drives sar_ctrl's pd pin and vctrl is sar_ctrl's vdd, so sar_ctrl's ports are unchanged. The pd input buffer, the delay and the clamps run from vdd and stay on in power-down, while the bank and the controller sit on vctrl.
 
 | Port | Direction | Description |
 |---|---|---|
 | pd | input | the macro's power-down pin |
 | reset | output | pd, with its fall held back by 37 to 54 ns, to sar_ctrl's pd |
 | vctrl | supply | the controller's switched supply |
-| en, smp, cmp_clk, swp8 to swp0, swn8 to swn0, dout9 to dout0, dvalid, ready | clamped | the controller's outputs, pulled to vss while reset is high |
+| en, smp, cmp_clk, swp8 to swp0, swn8 to swn0, dout9 to dout0, dvalid, ready | clamp | the controller's outputs, pulled to vss while reset is high |
 | vdd, vss | supply | always on |
 
-**Header, bank and delay sizes.** The figures for single devices come from hand operating-point and AC runs of one device at each corner. An lv PMOS with the full supply across it and its gate at its source leaks 12.1, 3.19, 1.87 and 1.23 nA/um at 0.13, 0.2, 0.3 and 0.5 um length at ff and 125 C, and at 0.2 um its on-resistance at 10 mV across is 3250, 3640 and 2930 ohm um at tt, ss_cold and ff_hot. The header MH is therefore 90 um at 0.2 um: 36, 40 and 33 ohm, which drop 11, 12 and 10 mV at the controller's average 0.3 mA, and 0.29 uA off at ff_hot, where a header for the edge peaks would leak 2.2 to 4.5 uA (finding U3). The edges draw about 1.6 pC a period, which the bank MB supplies: 400 PMOS devices of 10 um by 2 um, 8000 um2 at 12.5 fF/um2, or 100 pF, which lose 16 mV a period if the header gave nothing. The bank is a PMOS because its gate leaks 0.50 nA/um2 at ff_hot where an NMOS gate leaks 5.4 nA/um2, 4 uA against 43 uA while the controller runs. The held reset is a ramp through a 100 kohm rppd resistor RR onto a 0.49 pF cap_cmim CR, fed through the switch MRP only while pd is low, so the delay draws nothing in power-down. MRN empties the ramp when pd rises, and an inverter and a buffer square it.
+**Header, bank and delay sizes.** The figures for single devices come from hand operating-point and AC runs of one device at each corner. An lv PMOS with the full supply across it and its gate at its source leaks 12.1, 3.19, 1.87 and 1.23 nA/um at 0.13, 0.2, 0.3 and 0.5 um length at ff and 125 C, and at 0.2 um its on-resistance at 10 mV across is 3250, 3640 and 2930 ohm um at tt, ss_cold and ff_hot. The header MH is therefore 90 um at 0.2 um: 36, 40 and 33 ohm, which drop 11, 12 and 10 mV at the controller's average 0.3 mA, and 0.29 uA off at ff_hot, where a header for the edge peaks would leak 2.2 to 4.5 uA (finding U3). The edges draw about 1.6 pC a period, which the bank MB supplies: 400 PMOS devices of 10 um by 2 um, 8000 um2 at 12.5 fF/um2 (ff_hot), or 100 pF, which lose 16 mV a period if the header gave nothing. The bank is a PMOS because its gate leaks 0.50 nA/um2 at ff_hot where an NMOS gate leaks 5.4 nA/um2, 4 uA against 43 uA while the controller runs. The held reset is a ramp through a 100 kohm rppd resistor RR onto a 0.49 pF cap_cmim CR, fed through the switch MRP only while pd is low, so the delay draws nothing in power-down. MRN empties the ramp when pd rises, and an inverter and a buffer square it.
 
 Hand runs of sar_power with the synthesized controller on transistors on vctrl, the clock running and pd released at 10 ns gave the release below. The delay is measured from pd's fall to reset's fall at half supply, and it is the same within 0.1 ns with sar_power alone and a 4 kohm load on vctrl, where reset rose 1.6, 2.7 and 1.1 ns after pd at tt, ss_cold and ff_hot. The held reset outlasts the supply's settling by 18 to 32 ns at every corner.
 
@@ -52,7 +52,7 @@ The peak is the bank charging through the header just after the release; the ben
 
 **The wake bench sees the held reset.** benches/cosim_core.inc now bridges controller_pd to the co-simulated controller. The wake deck drives it from sar_power's reset, with sar_power's clamps on the kit cells that stand in for the controller's outputs, and adc_dc ties it to pd with a 0 V source, since its input levels are timed from the release at 10 ns. The codes after the release therefore come later by the held reset rounded up to a rising clock edge, 56 ns at ss_cold, so the wake deck now ends at 3.875 us, 11.4 ns after the third code's strobe at ss_cold.
 
-`signoff sim signoff/rutwake_sar.toml wake --corner C` on the committed deck gave the figures below, against 1.608 us at every corner before. The CPU minutes were taken with three to four other runs on the machine, against 4.1 to 4.3 minutes in the table under Sign-off cost; the deck is 55 ns longer, and the rest of the difference was not traced.
+`signoff sim signoff/rutwake_sar.toml wake --corner C` on the committed deck gave the figures below, against 1.608 us at every corner before. The CPU minutes were taken with two or three other runs on the machine, against 4.1 to 4.3 minutes in the table under Sign-off cost; the deck is 55 ns longer, and the rest of the difference was not traced.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
