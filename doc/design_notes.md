@@ -48,6 +48,8 @@ The peak is the bank charging through the header just after the release; the ben
 | ss_cold | 0.115 | 0.0418 | 1.80 |
 | ff_hot | 1.597 | 0.0127 | 1.80 |
 
+**The controller converts on its switched supply.** `signoff sim signoff/rutwake_sar.toml adc_tt --corner tt` with the controller on vctrl read 73, 198, 323, 449, 574, 700, 825 and 950, the codes it read on vdd, with code_error_lsb 0.554 as before and power_mw 0.376 against 0.378. vctrl fell to 1.187 V at its lowest while converting (vctrl_min_v), 13 mV below vdd. The deck starts vctrl at vdd by `.ic` beside the flip-flops' ready state, and the run took 40.0 CPU minutes with one to two other runs on the machine, under its 50-minute limit.
+
 **KLU gained nothing in pd_current.** Finding U2 planned KLU with reltol 1e-3 for the power-down bench. The deck already ran at 1e-3, and with KLU added it gave 0.43472 against 0.43468 uA at tt and 1.5974 against 1.5973 uA at ff_hot, with vctrl the same, in 1.85 against 1.87 and 1.86 against 1.80 CPU minutes on the shared machine. Both solvers went through gmin stepping, and KLU first met a singular matrix at swp7 at tt. The deck keeps the default solver. Three corners now cost about 5.5 CPU minutes, against 9.0 in the table under Sign-off cost; we did not trace why.
 
 **The wake bench sees the held reset.** benches/cosim_core.inc now bridges controller_pd to the co-simulated controller. The wake deck drives it from sar_power's reset, with sar_power's clamps on the kit cells that stand in for the controller's outputs, and adc_dc ties it to pd with a 0 V source, since its input levels are timed from the release at 10 ns. The codes after the release therefore come later by the held reset rounded up to a rising clock edge, 56 ns at ss_cold, so the wake deck now ends at 3.875 us, 11.4 ns after the third code's strobe at ss_cold.
