@@ -192,6 +192,61 @@ echo "side_ff = $&side_ff"
     return {"unit_ff": unit_ff, "parasitic_ff": side_ff - UNITS * unit_ff}
 
 
+# kick
+
+# Late in a conversion of +0.72 V the P side has bits 8, 7, 6, 4, 3 and 1 on ground
+# and the N side bits 5, 2 and 0, which leaves both plates within a few mV.
+KICK_PULLED = {"p": (8, 7, 6, 4, 3, 1), "n": (5, 2, 0)}
+
+
+def kick_parameters(folder, header, netlist):
+    """The comparator's fire kick against the DAC's imbalance, in mV a unit pulled."""
+    def bits(side, converted):
+        pulled = KICK_PULLED[side if converted > 0 else ("n" if side == "p" else "p")]
+        return " ".join("high" if bit in pulled else "0" for bit in range(8, -1, -1))
+
+    imbalance = sum(1 << bit for bit in KICK_PULLED["p"]) - sum(1 << bit for bit in KICK_PULLED["n"])
+    cores = []
+    for name, converted in (("plus", 0.72), ("minus", -0.72)):
+        cores.append(f"vinput_p_{name} vinp_{name} 0 {{vcm+{converted / 2}}}\n"
+                     f"vinput_n_{name} vinn_{name} 0 {{vcm-{converted / 2}}}\n"
+                     f"x{name} vinp_{name} vinn_{name} vrefin smp fire {bits('p', converted)} {bits('n', converted)} "
+                     f"en cmp_p_{name} cmp_n_{name} vdd 0 sar_core\n"
+                     f".ic v(x{name}.xswitch_p.bottom)=0 v(x{name}.xswitch_n.bottom)=0\n")
+    run_folder = folder / "kick"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    (run_folder / "run.sp").write_text(f"""the comparator's fire kick on the core's top plates
+.include {header}
+.include {netlist}
+.include {KIT_CELLS}
+.include {ROOT / 'design/sar_core.spice'}
+vsupply vdd 0 {{vdd}}
+vreference vrefin 0 {{vref}}
+ven en 0 {{vdd}}
+vsample smp 0 pwl(0 {{vdd}} 20n {{vdd}} 20.05n 0)
+vpull high 0 pwl(0 0 25n 0 25.05n {{vdd}})
+vfire fire 0 pwl(0 0 40n 0 40.03n {{vdd}})
+{"".join(cores)}.options reltol=1e-5
+.control
+set num_threads=1
+tran 5p 40.3n 0 20p
+let plus = v(xplus.topp) - v(xplus.topn)
+let minus = v(xminus.topp) - v(xminus.topn)
+meas tran plus_before find plus at=39.98n
+meas tran minus_before find minus at=39.98n
+meas tran plus_after avg plus from=40.02n to=40.15n
+meas tran minus_after avg minus from=40.02n to=40.15n
+let kick = 1e3*((plus_after - plus_before) - (minus_after - minus_before))/(2*{imbalance})
+let residue = 1e3*plus_before
+echo "kick_mv_per_unit = $&kick"
+echo "kick_residue_mv = $&residue"
+.endc
+.end
+""")
+    found = figures(simulate(run_folder))
+    return {"kick_mv_per_unit": one(found, "kick_mv_per_unit", "kick")[0]}
+
+
 # comparator
 
 def comparator_parameters(folder, header, netlist):
@@ -272,6 +327,7 @@ def main():
     parameters.update(top_plate_parameters(folder, header, netlist, vdd))
     parameters.update(switch_parameters(folder, header, netlist))
     parameters.update(comparator_parameters(folder, header, netlist))
+    parameters.update(kick_parameters(folder, header, netlist))
     reference = reference_parameters(folder, header, netlist, parameters["unit_ff"], parameters["parasitic_ff"], vref)
     parameters["ref_cap_pf"] = reference["ref_cap_pf"]
     parameters.update({"cap_sigma": CAP_SIGMA, "cap_seed": CAP_SEED, "noise_seed": NOISE_SEED})

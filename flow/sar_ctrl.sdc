@@ -30,6 +30,10 @@ set_output_delay -min 0 -clock clk [get_ports {swp[*] swn[*]}]
 # window register, so no decision races the edge that fired it.
 set_false_path -hold -from [get_ports {cmp_p cmp_n}]
 
+# dout loads the bit latches at the edge into cycle 14, two periods after the last
+# fire at the edge into cycle 12, so a decision has two periods to reach dout.
+set_multicycle_path -setup 2 -from [get_ports {cmp_p cmp_n}] -to [get_cells dout*]
+
 # A window arms its bit while the comparator is still in reset, so the arming
 # never sets a latch itself. The decision or the timeout does, later. Paths
 # from the gated clock's entry into the fire logic through a latch are false.
@@ -37,9 +41,13 @@ source $::env(FLOW_DIR)/fire_inputs.tcl
 set_false_path -through [fire_inputs [get_nets gated_clk]] -through [get_pins bit_latch*/Y]
 
 # A decision still missing at the rising edge is forced to 0 from the window
-# registers, and the next bit then fires at the falling edge, so that plate has
-# half a period, 3.125 - 1.3 = 1.825 ns after the edge at the registers.
-set_max_delay [expr {$period / 2}] -from [get_cells window*] -to [get_ports {swp[*] swn[*]}]
+# registers, and the next bit fires at the falling edge, so that plate has half a
+# period less its settling, 3.125 - 1.3 = 1.825 ns, plus the time the fire takes
+# from the clock pin to cmp_clk. That fire path passes the clock gate, the tree
+# and two fire gates, and takes 0.41 ns at the fast corner and 0.99 ns at the slow
+# one in ctrl_flow's report, so 0.4 ns of it is credited at both.
+set fire_delay 0.4
+set_max_delay [expr {$period / 2 + $fire_delay}] -from [get_cells window*] -to [get_ports {swp[*] swn[*]}]
 
 # The captured decision lowers cmp_clk, and the comparator needs up to 0.5 ns
 # of reset before the next fire.

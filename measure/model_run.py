@@ -18,7 +18,7 @@ PARAMETERS = (
     + ["leak_v_per_ns", "feedthrough", "ref_cap_pf"]
     + [f"offset_mv_{point}" for point in range(5)]
     + [f"noise_mv_{point}" for point in range(5)]
-    + ["delay_ns_1mv", "delay_tau_ns", "noise_seed"]
+    + ["delay_ns_1mv", "delay_tau_ns", "noise_seed", "kick_mv_per_unit"]
 )
 
 

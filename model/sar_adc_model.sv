@@ -23,7 +23,7 @@ module sar_analog_model (
 
     // parameters
     real vref_v, vcm_v, unit_ff, parasitic_ff, cap_sigma, leak_v_per_ns, feedthrough, ref_cap_pf;
-    real delay_ns_1mv, delay_tau_ns;
+    real delay_ns_1mv, delay_tau_ns, kick_mv_per_unit;
     real ron_ohm [RON_POINTS];
     real offset_mv [COMMON_MODE_POINTS];
     real noise_mv [COMMON_MODE_POINTS];
@@ -69,16 +69,16 @@ module sar_analog_model (
         string path, line, name;
         real value;
         integer file, count;
-        string names [31];
-        real values [31];
-        bit given [31];
+        string names [32];
+        real values [32];
+        bit given [32];
         names = '{"vref_v", "vcm_v", "unit_ff", "parasitic_ff", "cap_sigma", "cap_seed",
                   "ron_ohm_0", "ron_ohm_1", "ron_ohm_2", "ron_ohm_3", "ron_ohm_4",
                   "ron_ohm_5", "ron_ohm_6", "ron_ohm_7", "ron_ohm_8",
                   "leak_v_per_ns", "feedthrough", "ref_cap_pf",
                   "offset_mv_0", "offset_mv_1", "offset_mv_2", "offset_mv_3", "offset_mv_4",
                   "noise_mv_0", "noise_mv_1", "noise_mv_2", "noise_mv_3", "noise_mv_4",
-                  "delay_ns_1mv", "delay_tau_ns", "noise_seed"};
+                  "delay_ns_1mv", "delay_tau_ns", "noise_seed", "kick_mv_per_unit"};
         foreach (given[index]) given[index] = 0;
         if (!$value$plusargs("model_params=%s", path)) $fatal(1, "sar_analog_model: no +model_params=FILE");
         file = $fopen(path, "r");
@@ -120,6 +120,7 @@ module sar_analog_model (
         delay_ns_1mv = values[28];
         delay_tau_ns = values[29];
         noise_seed = $rtoi(values[30]);
+        kick_mv_per_unit = values[31];
         if (ref_cap_pf <= 0 || unit_ff <= 0) $fatal(1, "sar_analog_model: %s: unit_ff and ref_cap_pf must be positive", path);
     endtask
 
@@ -278,6 +279,9 @@ module sar_analog_model (
         common_mode = (plate_p + plate_n) / 2;
         vd = plate_p - plate_n + 1.0e-3 * table_lookup(common_mode, 0.1, COMMON_MODE_POINTS, 1)
            + 1.0e-3 * table_lookup(common_mode, 0.1, COMMON_MODE_POINTS, 2) * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
+
+        // The fire kicks both plates, and more on the side with more bottom plates still on vref.
+        vd = vd + 1.0e-3 * kick_mv_per_unit * ((units_ff_p - at_vref_ff_p) - (units_ff_n - at_vref_ff_n)) / unit_ff;
         if (vd == 0) delay_ns = DELAY_CEILING_NS;
         else delay_ns = delay_ns_1mv + delay_tau_ns * $ln(1.0e-3 / (vd < 0 ? -vd : vd));
         if (delay_ns < DELAY_FLOOR_NS) delay_ns = DELAY_FLOOR_NS;

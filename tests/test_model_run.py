@@ -12,13 +12,21 @@ TYPICAL = read_parameters(CASES / "model_params_typical.txt")
 def test_dc_codes_follow_the_tracking_units(tmp_path):
     # With the 40 tracking units stepped to vref at hold the gain is (Ct + Cp - 40 units)/Ct,
     # so at 30 fF of parasitic the codes at 0.72 V sit near 74 and 949, not near 39 and 985.
-    low, middle, high = run_model(TYPICAL, "dc", tmp_path, inputs=[-0.72, 0.0, 0.72])
+    without_kick = dict(TYPICAL, kick_mv_per_unit=0.0)
+    low, middle, high = run_model(without_kick, "dc", tmp_path, inputs=[-0.72, 0.0, 0.72])
     assert abs(low - 74) <= 2
     assert abs(middle - 512) <= 1
     assert abs(high - 949) <= 2
 
 
-def test_larger_parasitic_lowers_the_gain(tmp_path):
+def test_kick_against_the_pulled_side_compresses_the_codes(tmp_path):
+    plain = run_model(dict(TYPICAL, kick_mv_per_unit=0.0), "dc", tmp_path / "plain", inputs=[-0.72, 0.72])
+    kicked = run_model(dict(TYPICAL, kick_mv_per_unit=-0.02), "dc", tmp_path / "kicked", inputs=[-0.72, 0.72])
+    assert kicked[0] > plain[0]
+    assert kicked[1] < plain[1]
+
+
+def test_larger_parasitic_raises_the_gain(tmp_path):
     parameters = dict(TYPICAL, parasitic_ff=TYPICAL["parasitic_ff"] + 2.13 * 20)
     high = run_model(parameters, "dc", tmp_path, inputs=[0.72])[0]
     assert high > 949 + 10
