@@ -30,9 +30,17 @@ set_output_delay -min 0 -clock clk [get_ports {swp[*] swn[*]}]
 # window register, so no decision races the edge that fired it.
 set_false_path -hold -from [get_ports {cmp_p cmp_n}]
 
-# dout loads the bit latches at the edge into cycle 14, two periods after the last
-# fire at the edge into cycle 12, so a decision has two periods to reach dout.
+# dout loads the bit latches at the edge into cycle 14. The last fire is at the edge
+# into cycle 12, so a decision has two periods to reach dout, and so has every latch
+# but the last one's, since bit d is forced at the latest at the edge into cycle 4 + d.
+# The last latch, forced at the edge into cycle 13, keeps one period.
 set_multicycle_path -setup 2 -from [get_ports {cmp_p cmp_n}] -to [get_cells dout*]
+for {set bit 0} {$bit < 9} {incr bit} {
+    set latch [get_pins "bit_latch\\\[$bit\\\].latch_p/Y bit_latch\\\[$bit\\\].latch_n/Y"]
+    if {[llength $latch] != 2} { error "bit $bit has no latch outputs to time" }
+    set_multicycle_path -setup 2 -through $latch -to [get_cells dout*]
+    set_multicycle_path -hold 1 -through $latch -to [get_cells dout*]
+}
 
 # A window arms its bit while the comparator is still in reset, so the arming
 # never sets a latch itself. The decision or the timeout does, later. Paths

@@ -309,9 +309,10 @@ endmodule
 
 
 // Power switch of the controller. While pd is high the controller is unpowered and
-// its reset input is unknown; once pd falls the reset is held for RESET_HOLD_NS.
+// its reset input is unknown; once pd falls the reset is held for RESET_HOLD_NS, the
+// drawn sar_power's delay at ff_hot, the shortest of its corners.
 module sar_power_model #(
-    parameter real RESET_HOLD_NS = 25.0
+    parameter real RESET_HOLD_NS = 37.0
 ) (
     input  logic pd,
     output logic powered,
@@ -346,7 +347,7 @@ endmodule
 
 
 module sar_adc_model #(
-    parameter real RESET_HOLD_NS = 25.0
+    parameter real RESET_HOLD_NS = 37.0
 ) (
     input  logic       clk,
     input  logic       pd,

@@ -6,7 +6,7 @@ module sar_ctrl_tb;
     localparam real PERIOD_NS = 6.25;
     localparam real SETTLE_NS = 0.1;
     localparam real CHECK_NS = 0.2;
-    localparam real RESET_HOLD_NS = 25.0;
+    localparam real RESET_HOLD_NS = 37.0;
     localparam real SAME_NS = 0.0005;
     localparam int WAKE_CYCLES = 240;
     localparam int SYNCHRONIZER_CYCLES = 2;

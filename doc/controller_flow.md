@@ -50,7 +50,8 @@ The capture path from cmp_p and cmp_n to swp and swn therefore has 6.25 − 3.0 
 |---|---|
 | set_disable_timing B to Y on each bit's two nor2 (keep_p, keep_n) | The nor2's B input is its own latch's output held; it launches nothing. This cuts the loop through the latch's hold. |
 | set_disable_timing B to Y on each bit's two nor3 (latch_p, latch_n) | B is the other side's lockout; it launches nothing. This cuts the cross-coupled loop. The set path (request, nor2 A, nor3 C, plate) stays timed. |
-| set_max_delay 3.125 ns from the window registers to swp and swn | A decision still missing at the rising edge is forced to 0 from the window registers, and the next bit fires at the falling edge, so that plate has half a period less its settling |
+| set_max_delay 3.525 ns from the window registers to swp and swn | A decision still missing at the rising edge is forced to 0 from the window registers, and the next bit fires at the falling edge, so that plate has half a period less its settling, plus the fire's own path from the clk pin to cmp_clk, of which 0.4 ns is credited (0.41 ns at the fast corner, 0.99 ns at the slow one) |
+| set_multicycle_path -setup 2 from cmp_p and cmp_n, and through the latches of bits 0 to 8, to the dout registers | dout loads the latches at the edge into cycle 14; the last fire is at the edge into cycle 12, and bit d is forced at the latest at the edge into cycle 4 + d, so only the last bit's forced 0 has a single period |
 | set_false_path -through the gated clock's entry into the fire logic -through any latch output | A window arms its bit while the comparator is still in reset, so arming never sets a latch itself |
 | set_false_path -hold from cmp_p and cmp_n | The comparator fires on cmp_clk, which rises only after the edge through a window register |
 | set_max_delay 6.25 ns -ignore_clock_latency and set_false_path -hold from pd | pd releases every register while its data equals its reset value, except the synchroniser's first stage, so its edge may fall anywhere in the cycle |
@@ -59,15 +60,15 @@ All kit cells of the RTL (the clock gate and its drivers, the capture buffers, t
 
 ## Results
 
-From `signoff sim signoff/rutwake_sar.toml ctrl_flow --out /tmp/flow_helper/run1`, on the routed layout with OpenRCX parasitics. The run took 2.4 CPU minutes.
+From `signoff sim signoff/rutwake_sar.toml ctrl_flow`, on the routed layout with OpenRCX parasitics. The run took 2.6 CPU minutes.
 
 | Figure | slow | fast | Row |
 |---|---|---|---|
-| Worst setup slack | −0.258 ns | 0.702 ns | flow_setup, missed |
-| Worst hold slack | 0.243 ns | 0.074 ns | flow_hold, met |
+| Worst setup slack | 0.073 ns | 0.701 ns | flow_setup, met |
+| Worst hold slack | 0.243 ns | 0.073 ns | flow_hold, met |
 | Violations after detailed routing | 0 | | flow_drc, met |
 
-The worst setup path is the forced 0: window[7] sets latch_n of bit 6 and drives swn[2] 1.98 ns after the slow corner's rising edge, 0.75 ns of it the clock tree, against 3.125 − 1.3 − 0.1 = 1.72 ns. The budget credits nothing for the falling-edge fire's own delay, which the same run times at 0.92 ns from the falling edge to cmp_clk. Timed with report_checks on that run's 6_final.odb and SPEF, the capture path itself, cmp_n to swn[2], takes 1.47 ns at slow and meets its 1.85 ns with 0.38 ns to spare, and the worst path to cmp_clk meets its 0.5 ns reset with 0.33 ns to spare.
+The worst setup path at the slow corner is smp, launched at the falling edge by the sample register against its 30 % output budget. Three earlier runs of the same flow missed. Timing the forced 0 against the falling edge alone gave −0.258 ns on window[7] to swn[2]. With the fire's 0.4 ns credited, −0.061 ns on cmp_p through bit 8's latch and a chain of 28 buffers that the flow's repair had put in front of its dout register. With the comparator's decisions given two periods to dout, −0.499 ns on pending through the same latch. With the latches of bits 0 to 8 given two periods too, the chain is gone and every path meets.
 
 `make doc/controller_flow.png` draws the picture below from that run's GDS with layout/plot.py.
 

@@ -30,7 +30,9 @@ Each entry is a failure met while building rutwake-sar, with what caused it and 
 
 **The flow's final report never ended.** After the timing report, final_report.tcl saves images through the GUI, which stopped on a dummy clock load's floating output (GUI-0111) and waited for seven minutes until we stopped it. flow/corner_slack.tcl, which runs just before, now ends the step.
 
-**The capture path takes longer than its budget line.** The architecture gives capture and driver 0.3 ns. In `ctrl_flow` (routed, slow corner, 5 % derate) cmp_n to swn[2] takes 1.47 ns through the capture buffer, the request gates, the latch and the plate driver. It still meets the 1.95 ns left of the bit cycle, with 0.38 ns to spare. The forced 0 after a timeout misses its half-period budget by 0.26 ns at the slow corner, counted without the falling-edge fire's own delay; flow_setup stays pending with that figure.
+**The flow timed paths the controller never takes in one period.** The first constraints gave the forced 0 half a period from the rising edge to a settled plate, with nothing for the fire's own path from the falling edge at the pin to cmp_clk, and timed every path into the dout registers in one period, although dout loads the bit latches only at the edge into cycle 14. flow_setup read −0.258 ns, then −0.061 ns with the fire credited, and −0.499 ns with the decisions alone given two periods, each time on a latch that settles long before dout loads it, and in two of those runs behind 28 buffers that the flow's repair had put in front of a dout register. flow/sar_ctrl.sdc now credits 0.4 ns of the fire path (0.41 ns at the fast corner, 0.99 ns at the slow one in ctrl_flow's report) and gives the decisions and the latches of bits 0 to 8 two periods to dout, since bit d is forced at the latest at the edge into cycle 4 + d. The last bit's latch keeps one period. `signoff sim signoff/rutwake_sar.toml ctrl_flow` then gave 0.073 ns of setup slack at the slow corner, on smp, and 0.073 ns of hold slack at the fast one, with no buffer chain.
+
+**The capture path takes longer than its budget line.** The architecture gives capture and driver 0.3 ns. In `ctrl_flow` (routed, slow corner, 5 % derate) cmp_n to swn[2] takes 1.47 ns through the capture buffer, the request gates, the latch and the plate driver. It still meets the 1.95 ns left of the bit cycle, with 0.38 ns to spare in that run.
 
 ## Controller supply
 

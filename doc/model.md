@@ -5,7 +5,7 @@ The model in model/sar_adc_model.sv is the converter in Icarus: rtl/sar_ctrl.sv 
 | Module | Role |
 |---|---|
 | sar_analog_model | Top plates, DAC units, reference droop and comparator, with the controller's ports (vinp and vinn as real) |
-| sar_power_model | Holds the controller's reset for RESET_HOLD_NS (25 ns) after pd falls; the reset input is unknown while pd is high |
+| sar_power_model | Holds the controller's reset for RESET_HOLD_NS (37 ns, the drawn delay at ff_hot and the shortest of the three corners) after pd falls; the reset input is unknown while pd is high |
 | sar_adc_model | The macro's ports (clk, pd, vinp, vinn, dout, dvalid, ready), with every controller output clamped low while pd is high |
 | sar_adc_model_tb | Sine, DC and ramp runs, one code a line |
 
