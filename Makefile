@@ -7,7 +7,7 @@ LAYOUT := build/layout
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layout lvs-bootstrap plots rules sim test pytest signoff crossings mismatch linearity ctrl-bench flow clean
+.PHONY: all layout lvs-bootstrap plots rules sim test pytest signoff crossings mismatch linearity datasheet ctrl-bench flow clean
 
 all: design/sar_cdac.spice benches/adc_dc_inputs.inc $(CTRL)/sar_ctrl.spice $(CTRL)/sar_ctrl.vvp $(CTRL)/ready_state.inc layout
 
@@ -89,10 +89,11 @@ pytest:
 rules: layout
 	python3 -m measure.layout_rules $(DRAWN:%=$(LAYOUT)/%.gds)
 
-# Every configuration runs even when an earlier one fails, so CI shows them all. Two
-# jobs, as on the two-core machine the sign-off's CPU budget is set for: with a job on
-# every core the runs slow each other, and their folder times overstate the budget.
-SIGNOFF_JOBS ?= 2
+# Every configuration runs even when an earlier one fails, so CI shows them all. With
+# the model, its fault and the flow the runs sum to more than two jobs finish in CI's
+# 120 minutes, so four run at once, half of an 8-core machine, which leaves the runs
+# little to slow each other by.
+SIGNOFF_JOBS ?= 4
 
 signoff: all
 	status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; exit $$status
@@ -110,6 +111,13 @@ MODEL_RUNS ?= build/signoff/rutwake_sar/spec/model
 
 linearity:
 	python3 scripts/model_linearity.py $(MODEL_RUNS) doc/model_inl_dnl.png
+
+# The datasheet's table and curves, from the run folders of the last `signoff run`
+RUN_NAME ?= the last signoff run in build/signoff
+
+datasheet:
+	python3 scripts/plot_datasheet.py build/signoff/rutwake_sar/spec "$(RUN_NAME)"
+	python3 scripts/gen_datasheet.py build/signoff "$(RUN_NAME)"
 
 ctrl-bench: $(CTRL)/sar_ctrl.spice
 	sh rtl/tb/run_ctrl_bench.sh

@@ -85,7 +85,7 @@ bash .ci/run    # installs what the project uses, builds it and runs `make test`
 make sim        # the whole converter at typical, printing its codes
 ```
 
-`make test` runs the pytest suite, the layout rule script, the kit's LVS of the switch and then `signoff run` on each of the three configurations in signoff/, two runs at a time as on the two-core machine the sign-off's CPU budget is set for (`make test SIGNOFF_JOBS=8` uses more cores). signoff builds nothing itself: it checks both drawn cells and runs every bench at every corner of the specification. `.ci/run` then prints the CPU minutes of every run and their sum, and the pending list. `signoff sim signoff/rutwake_sar.toml BENCH --corner tt` runs one bench at one corner while designing. `make crossings` and `make mismatch` run the crossing corners and the DC-set mismatch samples outside CI (doc/crossings.md). `make ctrl-bench` runs the controller's self-checking bench, which signoff runs as bench ctrl_bench, and `make linearity` draws the model's DNL and INL into doc/model_inl_dnl.png from the parameters of the last model bench run.
+`make test` runs the pytest suite, the layout rule script, the kit's LVS of the switch and then `signoff run` on each of the three configurations in signoff/, four runs at a time (`make test SIGNOFF_JOBS=8` uses more cores). signoff builds nothing itself: it checks both drawn cells and runs every bench at every corner of the specification. `.ci/run` then prints the CPU minutes of every run and their sum, and the pending list. `signoff sim signoff/rutwake_sar.toml BENCH --corner tt` runs one bench at one corner while designing. `make crossings` and `make mismatch` run the crossing corners and the DC-set mismatch samples outside CI (doc/crossings.md). `make ctrl-bench` runs the controller's self-checking bench, which signoff runs as bench ctrl_bench, and `make linearity` draws the model's DNL and INL into doc/model_inl_dnl.png from the parameters of the last model bench run.
 
 | Folder | Contents |
 |---|---|

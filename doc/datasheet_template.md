@@ -19,15 +19,15 @@ rutwake-sar is a 10-bit, 10 MS/s differential SAR ADC hard macro on IHP SG13G2, 
 
 | Mode | pd | What runs | Supply current |
 |---|---|---|---|
-| Converting | low, ready high | everything, one conversion every 100 ns | POWER_TT mW at tt |
-| Waking | low, ready low | bias, reference buffer and the wake count | |
-| Power-down | high | nothing but the clamps and the reset delay; the clock may keep running at the pin | PD_CURRENT µA at 125 C |
+| Converting | low, ready high | everything, one conversion every 100 ns | row power |
+| Waking | low, ready low | bias, reference buffer, the controller and its wake count | |
+| Power-down | high | only the output clamps and the held reset; the clock may keep running at the pin | row pd_current, at 125 C |
 
 ## Timing
 
 A frame is sixteen clock periods (100 ns at 160 MHz). smp is high from the falling edge in cycle 15 of the previous frame to the falling edge in cycle 2, and the input is sampled at that falling edge. The comparator fires at the rising edges of cycles 3 to 12 and makes the ten decisions MSB first. A decision that has not arrived by the next rising edge is forced to 0, which costs at most 1 LSB. dout and dvalid change at the rising edge of cycle 14, so a code leaves the macro 11.5 periods (72 ns) after its sampling instant, and dvalid is high for one period.
 
-After pd falls, the controller's supply is switched on and its reset is held for a further SAR_POWER_DELAY, then en rises two periods later, the bias and the reference buffer start, and a counter waits 240 periods (1.5 µs). ready then rises and frames start. The first code that is within 1 LSB of its settled value leaves the macro WAKE_US µs after pd falls at every corner, whether the reference bank starts empty or charged.
+When pd falls, sar_power switches the controller's supply on through its header, and holds the controller's reset for 37 to 54 ns (ff_hot to ss_cold), longer than the 19 to 22 ns the supply takes to come within 10 mV of vdd. en rises two periods after the reset falls, the bias and the reference buffer start, and a counter waits 240 periods (1.5 µs). ready then rises and frames start. Rows wake and wake_charged give the time from pd's fall to the first code within 1 LSB of its settled value, from an empty bank and from one charged to vdd. In power-down every controller output is clamped to vss, so no always-on gate sees a floating input.
 
 ## Results
 

@@ -197,6 +197,8 @@ Magic finds 48.56 fF of wiring in all. dip carries 11.14 fF and din 11.13 fF, of
 
 **The model's clock ran at 6.26 ns.** The first model testbench used a time precision of 10 ps, so its half period of 3.125 ns rounded to 3.13 ns and a frame took 100.16 ns. The sine at bin 503 was then no longer coherent, and the SNDR of the typical parameters read -12 dB. The model and its benches now use a precision of 1 ps, and the same run reads 58.1 dB (model/sar_adc_model_tb.sv, tests/cases/model_params_typical.txt).
 
+**The transistors converted about 1 % short of the model at full scale.** With the top-plate parasitic taken from the MSB's step on the extracted core in reset (41.5 fF a side at tt), the model converted the DC set at tt to 69, 195, 322, 448, 575, 701, 828 and 954, against 73, 198, 323, 449, 574, 700, 825 and 950 on transistors, a mean difference of 2.25 LSB. A block run of the core's tracking step gave the same held differential as the model within 0.6 mV at ±0.72 V, so the difference arose during the conversion. A copy of the DC-set deck at tt that saved both top plates showed the cause: at every fire the comparator kicks both plates up, and the plate of the side with more bottom plates still on vref moves more. Late in the conversion of +0.72 V, with bits 8, 7, 6, 4, 3 and 1 of the P side on ground, the kick took 9.5 mV off the differential within 150 ps of the fire, where the residue was 6 to 8 mV, so decisions of bits 3 and 0 went the wrong way. A copy of sar_cdac with the pull-ups of the tracking bits four times wider converted the same eight codes, so the slow pull-up of those units is not the cause. The model now adds to each decision a kick proportional to the P side's units on ground less the N side's, and the model bench measures its slope on the extracted core at each corner, with both sides held in that late state of ±0.72 V and the kick averaged over the first 150 ps after the fire, before the latch regenerates. At tt it is −0.0122 mV a unit, and the model then converts the DC set to the transistors' codes but for 951 at +0.72 V (mean difference 0.125 LSB, hand runs of the model bench's decks at tt). Taking the parasitic from the tracking step instead (28.6 fF) would also have brought the mean difference under 1 LSB at tt (0.75 LSB), but the held ratio of 0.924 moves that value by 13 fF for each 0.1 % of error, so it was not used.
+
 ## Sign-off cost
 
 **The sign-off took 4.36 CPU-hours.** This was finding T4. Five co-simulated benches (adc_dc, transitions, full_scale, wake and wake_charged) each repeated the 1.5 us wake count before their first code, all at the header's reltol of 1e-4, and pd_current ran the controller on transistors at 1e-4. The co-simulated benches are now one per circuit state. `adc_dc` converts the DC set, the two inputs 0.05 mV above the 512 and 768 transitions, the two inputs at ±0.78 V and the four staircases after one wake count, 44 codes in all. Its levels are typed out by benches/gen_adc_dc_inputs.py, which takes the DC set from dc_inputs.inc unchanged, and benches/adc_dc_post.py prints the figures of rows dc_error, transition_error (`transition_code_error_lsb`, since `code_error_lsb` belongs to the DC set), full_scale and full_scale_transition. `wake` starts with the bank at vdd, lets MDIS empty it during a 2 us sleep, and covers rows wake and wake_charged. The spans now end shortly after the last code a figure uses.
