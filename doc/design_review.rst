@@ -54,7 +54,7 @@ First review
      - The SNDR budget used the comparator's noise target instead of its limit.
      - moderate
      - The comparator is designed for 0.4 mV and the model takes the measured noise.
-     - ``sndr`` row, pending until the model is built.
+     - ``model`` bench, row ``sndr``: the model takes the comparator's noise from ``.noise`` at five common modes of the extracted comparator at each corner.
    * - R9
      - Noise was only measured at 0.4 V common mode, while the last decisions are made near 0.03 V.
      - serious
@@ -64,7 +64,7 @@ First review
      - The capture path from the comparator to the plate drive was unconstrained in the flow and runs with no gate delay in co-simulation.
      - moderate
      - The flow constrains the capture path, and ``adc_tt`` runs it on transistors.
-     - ``adc_tt``; ``flow_setup`` is pending until the flow is built.
+     - ``adc_tt``, and ``ctrl_flow``, row ``flow_setup``, where the capture path from cmp_p and cmp_n to swp and swn has 6.25 − 3.0 − 1.3 ns (doc/controller_flow.md).
 
 Second review
 -------------
@@ -87,12 +87,12 @@ Second review
      - The MSB is decided near 0.43 V common mode and the last bits near 0.03 V, so an offset that moves with common mode puts a step in the transfer curve that a fixed offset would not.
      - serious
      - The offset is measured at five common modes in each mismatch sample and its spread is budgeted.
-     - ``comparator_offset`` prints ``offset_drift_mv``, row ``cmp_offset_drift``, and the signed ``offset_step_mv`` (0.4 V minus 0 V), row ``cmp_offset_step`` (finding T2); both are met on the schematic since the second stage fires at an NMOS threshold (finding T1). The model's offset against common mode is pending with the model.
+     - ``comparator_offset`` prints ``offset_drift_mv``, row ``cmp_offset_drift``, and the signed ``offset_step_mv`` (0.4 V minus 0 V), row ``cmp_offset_step`` (finding T2); both are met on the schematic since the second stage fires at an NMOS threshold (finding T1). The model takes the offset at the five common modes from the same bench at each corner.
    * - S3
      - A decision arriving at the timeout edge could set the bit's P latch while the timeout set its N latch, so the plates did not move differentially and the code lost 256 LSB.
      - serious
      - Each bit's P and N latches are one cross-coupled pair, each side blocked once the other holds, and the forced 0 enters the same pair, so plate drive and dout both come from its single result.
-     - ``adc_dc`` bench, row ``transition_error``; the controller's self-checking bench is pending.
+     - ``adc_dc`` bench, row ``transition_error``, and ``ctrl_bench``, row ``ctrl_bench``, which lands a decision exactly on the timeout edge of every bit and checks that only one side is set.
    * - S4
      - The held top plate leaks through the off switch while the input swings to the other end of the range, which no bench and not the model carried.
      - moderate
@@ -147,12 +147,12 @@ The landed design was run again on a clean clone, its comparator waveforms were 
      - The model plan sampled the input on the top plates only, while the DAC also samples it on the 40 tracking units, which puts the model about 36 codes off at ±0.72 V.
      - serious
      - The model samples on the tracking units and steps them to vref, and takes the top-plate parasitic from a block run.
-     - ``model`` bench, row ``model_agreement``, pending until the model is built.
+     - ``model`` bench, row ``model_agreement``, which prints the model's codes at ±0.72 V beside the transistors' at each corner; the planted fault tests/faults/tracking_without_bit_three.patch must miss it.
    * - U2
      - With the model and its fault at their real cost the sign-off would reach 140 to 150 CPU-minutes.
      - moderate
      - The model is budgeted at its real cost, ``pd_current`` runs at a relaxed tolerance without KLU, which gained nothing once the controller's supply was switched, and the wake bench ends two codes after its figure.
-     - ``.ci/run``'s CPU sum; the model and its fault are not built yet.
+     - ``.ci/run``'s CPU sum, with the model, its fault, sar_power and the flow in place; it stays over the budget (signoff/pending, row signoff_cpu).
    * - U3
      - A controller header sized for the edge peaks leaks 2.2 to 4.5 µA when off at ff_hot.
      - moderate

@@ -9,9 +9,10 @@ rutwake-sar is a 10-bit, 10 MS/s differential SAR ADC hard macro on IHP SG13G2, 
                                    └ [sar_cdac N] ◄── swn[8:0] ──────────────────────────┤
  vrefin ─► [sar_refbuf] ─ vref, 1 nF bank ─► both DAC drivers              smp, en ◄──────┘
             ▲ ibias ─ [sar_bias] ◄─ en                                     clk, pd ─► [sar_ctrl]
+ pd ─► [sar_power] ─ vctrl, held reset, output clamps ─► [sar_ctrl]
 ```
 
-Every analog block is a hand-written SPICE subcircuit under design/, one block a file, with the reason for each size beside the device. sar_cdac is typed out by design/gen_cdac.py, one cap_cmim instance per unit. The controller is synthesisable SystemVerilog in rtl/sar_ctrl.sv, which `make` turns into a SPICE netlist of kit standard cells and into an Icarus image for co-simulation.
+Every analog block is a hand-written SPICE subcircuit under design/, one block a file, with the reason for each size beside the device. sar_cdac is typed out by design/gen_cdac.py, one cap_cmim instance per unit. The controller is synthesisable SystemVerilog in rtl/sar_ctrl.sv, which `make` turns into a SPICE netlist of kit standard cells and into an Icarus image for co-simulation. In power-down sar_power switches the controller's supply off through a PMOS header, clamps every controller output to vss and, when pd falls, holds the controller's reset until its supply has settled. The controller goes through the kit's OpenROAD flow (flow/, doc/controller_flow.md), and a real-number model of the whole converter in SystemVerilog (model/, doc/model.md) gives the SNDR and the controller's self-checking bench. doc/datasheet.md collects the results.
 
 ## Ports
 
@@ -26,7 +27,7 @@ Every analog block is a hand-written SPICE subcircuit under design/, one block a
 | dvalid | output | high for one period when dout is new |
 | ready | output | high once conversions are valid after wake-up |
 
-After pd falls, en rises two clock periods later, the reference buffer and bias start, and a counter waits 240 periods (1.5 us) before ready rises and frames start. The first code after ready comes about 1.61 us after pd falls.
+After pd falls, sar_power holds the controller's reset for 37 to 54 ns while its supply comes up, en rises two clock periods later, the reference buffer and bias start, and a counter waits 240 periods (1.5 us) before ready rises and frames start.
 
 ## Results
 
@@ -76,7 +77,7 @@ Magic cannot extract the isolated well, so layout/extract_bootstrap.tcl has Magi
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Icarus Verilog, Yosys, Magic, KLayout and the IHP SG13G2 kit under $PDK_ROOT. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Icarus Verilog, Yosys, Magic, KLayout, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the IHP SG13G2 kit under $PDK_ROOT. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 On a fresh machine two commands are enough:
 
@@ -85,7 +86,7 @@ bash .ci/run    # installs what the project uses, builds it and runs `make test`
 make sim        # the whole converter at typical, printing its codes
 ```
 
-`make test` runs the pytest suite, the layout rule script, the kit's LVS of the switch and then `signoff run` on each of the three configurations in signoff/, four runs at a time (`make test SIGNOFF_JOBS=8` uses more cores). signoff builds nothing itself: it checks both drawn cells and runs every bench at every corner of the specification. `.ci/run` then prints the CPU minutes of every run and their sum, and the pending list. `signoff sim signoff/rutwake_sar.toml BENCH --corner tt` runs one bench at one corner while designing. `make crossings` and `make mismatch` run the crossing corners and the DC-set mismatch samples outside CI (doc/crossings.md). `make ctrl-bench` runs the controller's self-checking bench, which signoff runs as bench ctrl_bench, and `make linearity` draws the model's DNL and INL into doc/model_inl_dnl.png from the parameters of the last model bench run.
+`make test` runs the pytest suite, the layout rule script, the kit's LVS of the switch and then `signoff run` on each of the three configurations in signoff/, four runs at a time (`make test SIGNOFF_JOBS=8` uses more cores). signoff builds nothing itself: it checks both drawn cells and runs every bench at every corner of the specification. `.ci/run` then prints the CPU minutes of every run and their sum, and the pending list. `signoff sim signoff/rutwake_sar.toml BENCH --corner tt` runs one bench at one corner while designing. `make crossings` and `make mismatch` run the crossing corners and the DC-set mismatch samples outside CI (doc/crossings.md). After a `make test`, `make linearity` runs the model's ramp at each corner with the parameters that its model bench fitted and draws doc/model_inl_dnl.png, and `make datasheet RUN_NAME=...` writes doc/datasheet.md and its curves from the same run folders. `make flow` and `make ctrl-bench` run the controller's flow and bench alone. `make ctrl-bench` runs the controller's self-checking bench, which signoff runs as bench ctrl_bench, and `make linearity` draws the model's DNL and INL into doc/model_inl_dnl.png from the parameters of the last model bench run.
 
 | Folder | Contents |
 |---|---|
@@ -94,6 +95,9 @@ make sim        # the whole converter at typical, printing its codes
 | rtl | sar_ctrl, its synthesis script, functional kit-cell views for Icarus, and the controller's self-checking bench in rtl/tb |
 | model | the real-number model of the converter and its testbench (doc/model.md) |
 | benches | ngspice decks, their post scripts and the input generator |
+| model | the real-number model of the converter and its testbench |
+| flow | the controller's OpenROAD flow: configuration, constraints and the script that runs it |
+| scripts | the SPICE netlister of the controller, the CPU sum, and the datasheet's table and plots |
 | measure | code-error, record, SNDR, linearity and layout-rule measurement and the model's runner, with tests in tests |
 | signoff | the three configurations, the locked limits and the pending list |
 | crossings | the crossing corners and the mismatch row, for runs outside CI |
