@@ -141,6 +141,17 @@ def switch_parameters(folder, header, netlist):
     return parameters
 
 
+def core_run(folder, name, title, header, netlist, body):
+    """A deck of sar_core on its supplies and reference, en high, with the bench's own body."""
+    run_folder = folder / name
+    run_folder.mkdir(parents=True, exist_ok=True)
+    head = [title, f".include {header}", f".include {netlist}", f".include {KIT_CELLS}",
+            f".include {ROOT / 'design/sar_core.spice'}",
+            "vsupply vdd 0 {vdd}", "vreference vrefin 0 {vref}", "ven en 0 {vdd}"]
+    (run_folder / "run.sp").write_text("\n".join(head) + "\n" + body)
+    return run_folder
+
+
 # top plate
 
 def top_plate_parameters(folder, header, netlist, vdd):
@@ -160,17 +171,7 @@ echo "unit_ff = $&unit_ff"
 """)
     unit_ff = one(figures(simulate(unit_folder)), "unit_ff", "unit")[0]
 
-    core_folder = folder / "top_plate"
-    core_folder.mkdir(parents=True, exist_ok=True)
-    (core_folder / "run.sp").write_text(f"""the core's top plate with the comparator in reset
-.include {header}
-.include {netlist}
-.include {KIT_CELLS}
-.include {ROOT / 'design/sar_core.spice'}
-vsupply vdd 0 {{vdd}}
-vreference vrefin 0 {{vref}}
-ven en 0 {{vdd}}
-vinput_p vinp 0 {{vcm}}
+    core_folder = core_run(folder, "top_plate", "the core's top plate with the comparator in reset", header, netlist, f"""vinput_p vinp 0 {{vcm}}
 vinput_n vinn 0 {{vcm}}
 vsample smp 0 pwl(0 {{vdd}} 20n {{vdd}} 20.1n 0)
 vmsb swp8 0 pwl(0 0 40n 0 40.1n {{vdd}})
@@ -213,17 +214,7 @@ def kick_parameters(folder, header, netlist):
                      f"x{name} vinp_{name} vinn_{name} vrefin smp fire {bits('p', converted)} {bits('n', converted)} "
                      f"en cmp_p_{name} cmp_n_{name} vdd 0 sar_core\n"
                      f".ic v(x{name}.xswitch_p.bottom)=0 v(x{name}.xswitch_n.bottom)=0\n")
-    run_folder = folder / "kick"
-    run_folder.mkdir(parents=True, exist_ok=True)
-    (run_folder / "run.sp").write_text(f"""the comparator's fire kick on the core's top plates
-.include {header}
-.include {netlist}
-.include {KIT_CELLS}
-.include {ROOT / 'design/sar_core.spice'}
-vsupply vdd 0 {{vdd}}
-vreference vrefin 0 {{vref}}
-ven en 0 {{vdd}}
-vsample smp 0 pwl(0 {{vdd}} 20n {{vdd}} 20.05n 0)
+    run_folder = core_run(folder, "kick", "the comparator's fire kick on the core's top plates", header, netlist, f"""vsample smp 0 pwl(0 {{vdd}} 20n {{vdd}} 20.05n 0)
 vpull high 0 pwl(0 0 25n 0 25.05n {{vdd}})
 vfire fire 0 pwl(0 0 40n 0 40.03n {{vdd}})
 {"".join(cores)}.options reltol=1e-5
