@@ -37,4 +37,34 @@ Each row below holds at every corner of the specification: tt (1.2 V, 27 C), ss_
 
 ## Curves
 
-PLOTS
+Each picture names the run that drew it in its lower left corner. The spectrum, the on-resistance and the linearity come from the model bench of the sign-off run, the comparator's delay from its comparator bench, and the wake-up from its wake bench.
+
+![Model spectrum](model_spectrum.png)
+
+The model's 1024-point spectrum at tt with the input at bin 503 and -1 dBFS, with the unit capacitors drawn from the kit's mismatch and the comparator's noise at its five common modes.
+
+![Model INL and DNL](model_inl_dnl.png)
+
+INL and DNL of the model at each corner from a slow ramp of 16 samples a code (`make linearity`), with the parameters that the model bench fitted at that corner.
+
+![Comparator delay](comparator_delay.png)
+
+The extracted comparator's decision time at 1 mV (cmp_delay) and its fire to bit latch set through the kit cells (capture_ns), against common mode.
+
+![Switch on-resistance](switch_ron.png)
+
+The extracted switch's on-resistance against input at each corner, from the switch run of the model bench.
+
+![Wake-up](wake_vref.png)
+
+vref after a 2 µs sleep that starts with the bank at vdd, from the release of pd.
+
+## Layout
+
+![Comparator](sar_comparator_layout.png) ![Switch](sar_bootstrap_layout.png)
+
+The comparator (14.06 × 31.86 µm) and the bootstrapped switch (61.78 × 17.95 µm) as drawn by layout/sar_comparator.tcl and layout/sar_bootstrap.tcl.
+
+![Controller](controller_flow.png)
+
+The routed controller from the kit's OpenROAD flow, Metal1 to Metal3 (doc/controller_flow.md).
