@@ -76,6 +76,14 @@ def deck(folder, name, bench, header, netlist, replace=()):
         text = text.replace(old, new)
     run_folder = folder / name
     run_folder.mkdir(parents=True, exist_ok=True)
+
+    # ngspice lowers the case of a co-simulation image's path, so each image is linked
+    # into the run folder under a lower-case name.
+    for index, image in enumerate(re.findall(r'sim_args=\["([^"]+)"\]', text)):
+        link = run_folder / f"cosim{index}.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(image)
+        text = text.replace(f'sim_args=["{image}"]', f'sim_args=["./{link.name}"]')
     (run_folder / "run.sp").write_text(text)
     return run_folder
 
@@ -97,7 +105,8 @@ def simulate(run_folder):
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     (run_folder / "run.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error\b|simulation aborted|timestep too small", log, re.I | re.M):
+    failed = r"^\s*error\b|simulation aborted|timestep too small|unable to open|mismatched xspice/co-simulator"
+    if result.returncode != 0 or re.search(failed, log, re.I | re.M):
         raise SimulationError(f"ngspice failed in {run_folder}, see run.log")
     return log
 
