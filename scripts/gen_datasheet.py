@@ -19,22 +19,17 @@ OUTPUT = ROOT / "doc/datasheet.md"
 CONFIGURATIONS = ("rutwake_sar", "sar_comparator", "sar_bootstrap")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
-# rows whose figure comes from the real-number model rather than a transistor bench
-MODEL_BENCHES = {"model"}
+# what each bench runs, where it is not transistors
+SOURCES = {"model": "model", "ctrl_bench": "RTL in Icarus", "ctrl_flow": "OpenROAD flow"}
 
 MARKER = "<!-- rows -->"
 
 
-def configuration_rows(name):
-    rows = []
-    pending = [ROOT / f"signoff/{name}.toml"]
-    while pending:
-        path = pending.pop(0)
-        data = tomllib.loads(path.read_text())
-        if "include" in data:
-            pending.append(ROOT / data["include"])
-        rows += data.get("spec", [])
-    return rows
+def configuration_rows(path):
+    """Rows of a configuration, those of the file it includes first."""
+    data = tomllib.loads(path.read_text())
+    rows = configuration_rows(ROOT / data["include"]) if "include" in data else []
+    return rows + data.get("spec", [])
 
 
 def read_values(spec_folder):
@@ -59,6 +54,11 @@ def read_status(spec_folder):
     return status
 
 
+def corner_of(entry):
+    """The corner of a values.csv entry, whose where may add a condition or a statistic."""
+    return entry["where"].split(",")[0].split()[0]
+
+
 def worst(row, values):
     if not values:
         return None
@@ -68,12 +68,19 @@ def worst(row, values):
 def formatted(value):
     if value is None:
         return ""
+    if value == int(value) and abs(value) < 100:
+        return f"{int(value)}"
     magnitude = abs(value)
     if magnitude >= 100:
         return f"{value:.1f}"
     if magnitude >= 10:
         return f"{value:.2f}"
     return f"{value:.3f}"
+
+
+def verdict(status):
+    """signoff's status without the netlist it names, which is the configuration's, not the bench's."""
+    return status.replace(" on the schematic", "")
 
 
 def limit_text(row):
@@ -91,7 +98,7 @@ def limit_text(row):
 
 def table(signoff_folder, schematic_folder):
     lines = [
-        "| Row | Limit | tt | ss_cold | ff_hot | Schematic, worst | From | Status |",
+        "| Row | Limit | tt | ss_cold | ff_hot | Schematic, worst | Bench | Status |",
         "|---|---|---|---|---|---|---|---|",
     ]
     schematic = read_values(schematic_folder) if schematic_folder else []
@@ -99,22 +106,21 @@ def table(signoff_folder, schematic_folder):
         spec_folder = signoff_folder / configuration / "spec"
         values = read_values(spec_folder)
         status = read_status(spec_folder)
-        for row in configuration_rows(configuration):
+        for row in configuration_rows(ROOT / f"signoff/{configuration}.toml"):
             name = row["name"]
             found = [entry for entry in values if entry["row"] == name]
             corners = []
             for corner in CORNERS:
-                at_corner = [float(entry["value"]) for entry in found if entry["where"].split()[0] == corner]
+                at_corner = [float(entry["value"]) for entry in found if corner_of(entry) == corner]
                 corners.append(formatted(worst(row, at_corner)))
-            netlists = {entry["netlist"] for entry in found}
             schematic_values = [float(entry["value"]) for entry in schematic if entry["row"] == name]
             bench = row["figure"].split(".")[0]
-            source = "model" if bench in MODEL_BENCHES else " and ".join(sorted(netlists)) or "not run"
+            source = SOURCES.get(bench, "transistors") if found else "not run"
             label = f"{name} (stretch)" if row.get("stretch") else name
             if configuration != "rutwake_sar":
                 label += f", {configuration}"
             lines.append(f"| {label} | {limit_text(row)} | {' | '.join(corners)} | "
-                         f"{formatted(worst(row, schematic_values))} | {bench}, {source} | {status.get(row.get('about', ''), 'not in table')} |")
+                         f"{formatted(worst(row, schematic_values))} | {bench}, {source} | {verdict(status.get(row.get('about', ''), 'not in table'))} |")
     return "\n".join(lines)
 
 
