@@ -31,36 +31,39 @@ After pd falls, sar_power holds the controller's reset for 37 to 54 ns while its
 
 ## Results
 
-Every figure in the table was printed by one `.ci/run` on a clean clone of this project, which ran `signoff run` on its three configurations with two jobs on an 8-core machine. The comparator and both bootstrapped switches are simulated from their extracted layouts (capacitance only) in every bench, and the other blocks from their schematics, with junction areas on every device and estimated wire loads. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 125 C). The comparator rows give the worst of their common modes, `ref_pm` the worst of its three loads, and the three mismatch rows the sigma over 30 samples at tt. The margin is the distance from the worst corner to the limit, in the row's unit. The schematic column gives the worst corner of a `signoff sim --schematic` run of the present circuits, where one was made.
+Every figure in the table was printed by one `.ci/run` on a clean clone of this project, which ran `signoff run` on its three configurations with four jobs on an 8-core machine (CI_RUN). The comparator and both bootstrapped switches are simulated from their extracted layouts (capacitance only) in every transistor bench, and the other blocks from their schematics, with junction areas on every device and estimated wire loads. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 125 C). The comparator rows give the worst of their common modes, `ref_pm` the worst of its three loads, and the three mismatch rows the sigma over 30 samples at tt. sndr and model_agreement come from the real-number model, fitted at each corner by the model bench to block runs of the same extracted netlists, and the controller's rows from its Icarus bench and its OpenROAD flow. The margin is the distance from the worst corner to the limit, in the row's unit. The schematic column gives the worst corner of `signoff sim signoff/rutwake_sar.toml comparator comparator_noise switch --schematic` on the present circuits. doc/datasheet.md has the same figures for every row, generated from that run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin | Schematic, worst | Bench |
 |---|---|---|---|---|---|---|---|
-| function_tt | ≤ 2 LSB | 0.554 | | | 1.446 | 0.706 | adc_tt, controller on transistors, from ready |
-| power | ≤ 1.2 mW | 0.378 | | | 0.822 | 0.379 | adc_tt |
+| function_tt | ≤ 2 LSB | 0.554 | | | 1.446 | | adc_tt, controller on transistors on its switched supply, from ready |
+| power | ≤ 1.2 mW | 0.376 | | | 0.824 | | adc_tt |
 | dc_error | ≤ 2 LSB | 0.554 | 1.706 | 1.126 | 0.294 | | adc_dc, controller co-simulated |
 | transition_error | ≤ 1 LSB | 0.858 | 0.475 | 0.253 | 0.142 | | adc_dc |
 | full_scale | ≤ 1 LSB | 0.542 | 0.333 | 0.667 | 0.333 | | adc_dc |
 | full_scale_transition | ≤ 1 LSB | 0.343 | 0.312 | 0.360 | 0.640 | | adc_dc |
-| wake, wake_charged | ≤ 2 us | 1.608 | 1.608 | 1.608 | 0.392 | | wake |
+| wake, wake_charged | ≤ 2 us | 1.652 | 1.665 | 1.646 | 0.335 | | wake, with sar_power's held reset |
+| sndr | ≥ 56 dB | SNDR_TT | SNDR_SS | SNDR_FF | SNDR_MARGIN | | model |
+| model_agreement | ≤ 1 LSB | MAD_TT | MAD_SS | MAD_FF | MAD_MARGIN | | model |
 | cmp_delay | ≤ 3 ns | 0.654 | 1.477 | 0.378 | 1.523 | 1.376 | comparator |
 | capture_ns | ≤ 3.3 ns | 1.230 | 2.639 | 0.766 | 0.661 | 2.513 | comparator |
 | cmp_noise (estimate from .noise) | ≤ 0.6 mV | 0.262 | 0.245 | 0.362 | 0.238 | 0.412 | comparator_noise |
 | cmp_offset (stretch) | ≤ 5 mV sigma | 2.25 | | | 2.75 | | comparator_offset |
 | cmp_offset_drift | ≤ 0.78 mV sigma | 0.241 | | | 0.539 | | comparator_offset |
 | cmp_offset_step | ≤ 0.78 mV sigma | 0.424 | | | 0.356 | | comparator_offset |
-| ron_flatness | ≤ 15 % | 1.81 | 4.16 | 1.30 | 10.8 | | switch |
-| hold_error | ≤ 0.1 LSB | 0.010 | 0.047 | 0.052 | 0.048 | | switch |
+| ron_flatness | ≤ 15 % | 1.81 | 4.16 | 1.30 | 10.8 | 0.858 | switch |
+| hold_error | ≤ 0.1 LSB | 0.010 | 0.047 | 0.052 | 0.048 | 0.059 | switch |
 | ref_pm | ≥ 50 deg | 69.7 | 73.3 | 64.9 | 14.9 | | refbuf_loop |
 | ref_droop | ≤ 0.78 mV | 0.470 | 0.474 | 0.470 | 0.306 | | droop |
 | bias_start | ≤ 500 ns | 51.7 | 74.8 | 40.7 | 425 | | startup |
 | bias_level | ≥ 1 uA | 9.10 | 5.72 | 14.9 | 4.72 | | startup |
-| pd_current (stretch) | ≤ 2 uA | **2.40** | 1.05 | **8.78** | **-6.78** | | pd_current |
+| pd_current (stretch) | ≤ 2 uA | 0.435 | 0.115 | 1.597 | 0.403 | | pd_current, at 125 C |
+| ctrl_bench, ctrl_reset | 0 | 0, 0 | | | | | ctrl_bench, RTL in Icarus around the model |
+| flow_setup, flow_hold | ≥ 0 ns | 0.073, 0.073 | | | 0.073 | | ctrl_flow, worst of the slow and fast Liberty corners |
+| flow_drc | 0 | 0 | | | | | ctrl_flow |
 
-Figures in bold miss their limit. The drawn cells' own configurations gave cmp_delay 0.651, 1.475 and 0.375 ns and ron_flatness 1.81, 4.17 and 1.30 % at tt, ss_cold and ff_hot in the same run, with zero DRC errors for both cells and an LVS match for the comparator. The schematic figures of function_tt and power come from a `signoff sim signoff/rutwake_sar.toml adc_tt --corner tt --schematic` run made before adc_tt started at ready, whose codes were 75, 200, 324, 449, 574, 699, 824 and 948, and those of the comparator from `signoff sim signoff/rutwake_sar.toml comparator comparator_noise --schematic`.
+CONFIGS_SENTENCE The model bench printed its codes of the DC set beside the transistors': MODEL_CODES. adc_tt converted the DC set to 73, 198, 323, 449, 574, 700, 825 and 950 with the controller on its switched supply, whose lowest level while converting was 1.187 V, and in power-down that supply sat at 18, 42 and 13 mV at tt, ss_cold and ff_hot. The crossings and a five-sample mismatch run of the DC set are in doc/crossings.md.
 
-adc_tt starts from the controller's state just after its wake count, which `make` takes from a gate-level simulation of the synthesized controller (benches/gen_ready_state.py), and it converted the DC set to 73, 198, 323, 449, 574, 700, 825 and 950, the codes that adc_dc gives at tt with the controller co-simulated. The crossings and a five-sample mismatch run of the DC set are in doc/crossings.md.
-
-The benches of that CI run used 179.6 CPU-minutes in all, as `.ci/run` prints it from the run folders: adc_dc 88.4, adc_tt 40.2, wake 17.2, comparator_offset 8.3, pd_current 5.1 and the rest 20.4. That is over the 120 minutes of the sign-off budget, which stays open in signoff/pending as row signoff_cpu (design notes, Open); no run took more than 55 minutes. The same decks took 1.4 to 1.6 times as long on that machine as in the runs of the design notes before it. The whole of `.ci/run` took 90 min 38 s.
+CPU_SENTENCE
 
 ## Layout
 
