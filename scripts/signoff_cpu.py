@@ -16,7 +16,10 @@ def run_seconds(folder):
 
 
 def main(root="build/signoff"):
-    runs = sorted(path.parent for path in pathlib.Path(root).glob("**/run.log.cmd"))
+    # A deck leaves run.log.cmd and a command bench command.log.cmd. A fault's folder holds the
+    # whole signoff run that it plants, whose own runs lie below it, so only those are counted.
+    found = {path.parent for name in ("run.log.cmd", "command.log.cmd") for path in pathlib.Path(root).glob(f"**/{name}")}
+    runs = sorted(folder for folder in found if not any(folder in other.parents for other in found))
     if not runs:
         print(f"error: no simulation runs under {root}", file=sys.stderr)
         return 1

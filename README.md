@@ -31,7 +31,7 @@ After pd falls, sar_power holds the controller's reset for 37 to 54 ns while its
 
 ## Results
 
-Every figure in the table was printed by one `.ci/run` on a clean clone of this project, which ran `signoff run` on its three configurations with four jobs on an 8-core machine (CI_RUN). The comparator and both bootstrapped switches are simulated from their extracted layouts (capacitance only) in every transistor bench, and the other blocks from their schematics, with junction areas on every device and estimated wire loads. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 125 C). The comparator rows give the worst of their common modes, `ref_pm` the worst of its three loads, and the three mismatch rows the sigma over 30 samples at tt. sndr and model_agreement come from the real-number model, fitted at each corner by the model bench to block runs of the same extracted netlists, and the controller's rows from its Icarus bench and its OpenROAD flow. The margin is the distance from the worst corner to the limit, in the row's unit. The schematic column gives the worst corner of `signoff sim signoff/rutwake_sar.toml comparator comparator_noise switch --schematic` on the present circuits. doc/datasheet.md has the same figures for every row, generated from that run.
+Every figure in the table was printed by one `.ci/run` on a clean clone of this project, which ran `signoff run` on its three configurations with four jobs on an 8-core machine, from commit 8682642 (exit 0, 77 min 28 s, rutwake_sar SIGNOFF PASS, sar_comparator SIGNOFF PASS, sar_bootstrap SIGNOFF OPEN on its LVS tool row). The comparator and both bootstrapped switches are simulated from their extracted layouts (capacitance only) in every transistor bench, and the other blocks from their schematics, with junction areas on every device and estimated wire loads. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 125 C). The comparator rows give the worst of their common modes, `ref_pm` the worst of its three loads, and the three mismatch rows the sigma over 30 samples at tt. sndr and model_agreement come from the real-number model, fitted at each corner by the model bench to block runs of the same extracted netlists, and the controller's rows from its Icarus bench and its OpenROAD flow. The margin is the distance from the worst corner to the limit, in the row's unit. The schematic column gives the worst corner of `signoff sim signoff/rutwake_sar.toml comparator comparator_noise switch --schematic` on the present circuits. doc/datasheet.md has the same figures for every row, generated from that run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin | Schematic, worst | Bench |
 |---|---|---|---|---|---|---|---|
@@ -42,8 +42,8 @@ Every figure in the table was printed by one `.ci/run` on a clean clone of this 
 | full_scale | ≤ 1 LSB | 0.542 | 0.333 | 0.667 | 0.333 | | adc_dc |
 | full_scale_transition | ≤ 1 LSB | 0.343 | 0.312 | 0.360 | 0.640 | | adc_dc |
 | wake, wake_charged | ≤ 2 us | 1.652 | 1.665 | 1.646 | 0.335 | | wake, with sar_power's held reset |
-| sndr | ≥ 56 dB | SNDR_TT | SNDR_SS | SNDR_FF | SNDR_MARGIN | | model |
-| model_agreement | ≤ 1 LSB | MAD_TT | MAD_SS | MAD_FF | MAD_MARGIN | | model |
+| sndr | ≥ 56 dB | 59.12 | 59.03 | 58.29 | 2.29 | | model |
+| model_agreement | ≤ 1 LSB | 0.125 | 0.750 | 0.250 | 0.250 | | model |
 | cmp_delay | ≤ 3 ns | 0.654 | 1.477 | 0.378 | 1.523 | 1.376 | comparator |
 | capture_ns | ≤ 3.3 ns | 1.230 | 2.639 | 0.766 | 0.661 | 2.513 | comparator |
 | cmp_noise (estimate from .noise) | ≤ 0.6 mV | 0.262 | 0.245 | 0.362 | 0.238 | 0.412 | comparator_noise |
@@ -61,9 +61,9 @@ Every figure in the table was printed by one `.ci/run` on a clean clone of this 
 | flow_setup, flow_hold | ≥ 0 ns | 0.073, 0.073 | | | 0.073 | | ctrl_flow, worst of the slow and fast Liberty corners |
 | flow_drc | 0 | 0 | | | | | ctrl_flow |
 
-CONFIGS_SENTENCE The model bench printed its codes of the DC set beside the transistors': MODEL_CODES. adc_tt converted the DC set to 73, 198, 323, 449, 574, 700, 825 and 950 with the controller on its switched supply, whose lowest level while converting was 1.187 V, and in power-down that supply sat at 18, 42 and 13 mV at tt, ss_cold and ff_hot. The crossings and a five-sample mismatch run of the DC set are in doc/crossings.md.
+The drawn cells' own configurations gave cmp_delay 0.651, 1.475 and 0.375 ns and ron_flatness 1.81, 4.17 and 1.30 % at tt, ss_cold and ff_hot in the same run, with zero DRC errors for both cells and an LVS match for the comparator. The planted faults were all caught: the DAC with bit 3 left off the tracking list (tests/faults/tracking_without_bit_three.patch) missed model_agreement, the tenth-size bank missed ref_droop, the forced 0 pulling the P side failed ctrl_bench, the comparator finger on the wrong input failed LVS and the switch without its substrate tie failed DRC. The model bench printed its codes of the DC set beside the transistors': 73, 198, 323, 449, 574, 700, 825 and 950 on transistors at tt against 73, 198, 323, 449, 574, 700, 825 and 951 from the model, 72, 196, 322, 448, 574, 699, 827 and 952 against 70, 196, 322, 448, 575, 701, 827 and 953 at ss_cold, and 76, 200, 324, 449, 574, 699, 824 and 948 against 75, 199, 324, 449, 574, 699, 824 and 948 at ff_hot. adc_tt converted the DC set to 73, 198, 323, 449, 574, 700, 825 and 950 with the controller on its switched supply, whose lowest level while converting was 1.187 V, and in power-down that supply sat at 18, 42 and 13 mV at tt, ss_cold and ff_hot. The crossings and a five-sample mismatch run of the DC set are in doc/crossings.md.
 
-CPU_SENTENCE
+`.ci/run` printed a sign-off CPU sum of 198.7 minutes for that run, but its script then counted only deck runs and left out the command benches (model, ctrl_bench, ctrl_flow) and the model's fault. scripts/signoff_cpu.py now counts both, and on the same run folders it gives 246.3 CPU-minutes over 117 runs: adc_dc 77.9, the model's planted fault 44.6, adc_tt 39.1, model 28.6, wake 20.5, comparator_offset 8.2, pd_current 5.3, ctrl_flow 2.0 and the rest 20.1. That is over the 150 minutes that the architecture allows with the model, its fault, sar_power and the flow, and it stays open in signoff/pending as row signoff_cpu (design notes, Open); no run took more than 55 minutes.
 
 ## Layout
 

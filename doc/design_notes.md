@@ -332,10 +332,12 @@ For the step check, a copy of the tt deck that signoff wrote at 3e-4 was run wit
 
 In the second run the tt runs of adc_dc and adc_tt took 1648 s and 2414 s, 1.56 and 1.42 times the 1059 s and 1706 s recorded above for the same decks; lscpu on the machine of both runs reads an 8-core AMD EPYC of family 23 at 2.0 GHz.
 
+**The CPU sum left out the command benches.** scripts/signoff_cpu.py counted the run folders that hold a deck's run.log.cmd. The model, ctrl_bench and ctrl_flow are command benches, whose folders hold command.log.cmd instead, so the first CI run with them printed 198.7 CPU minutes where their folders add 47.6 more. The script now counts both kinds, and skips a fault's own folder, whose time spans the runs below it, so the same folders give 246.3 minutes over 117 runs.
+
 **Starting the model's DC set at ready changed its codes.** The model bench's transistor DC set is adc_dc cut after its eighth code, and its wake count is most of its 2.33 us. A copy that started the co-simulated controller in its state at ready, through a wrapper that set its registers at time zero, and the bank at 0.8 V by .ic, took 267 s at tt against 416 s for the cut adc_dc deck run beside it. It converted the DC set to 71, 196, 321, 448, 575, 701, 826 and 950, because the bridges give the controller's outputs no level in the operating point, so en was low there and the bias and the buffer started from off. With en and its bridge node set high by .ic as well it read 72, 196, 321, 448, 575, 700, 825 and 950, still one or two codes low on the negative side against adc_dc's 73, 198, 323, 449, 574, 700, 825 and 950, which was not traced. The bench keeps the cut adc_dc deck.
 
 **ngspice lowers the case of a co-simulation image's path.** The model bench wrote the controller's image into its DC-set deck by its full path. In the first clean-clone CI run the clone sat under /tmp/ci.Q4Mc, ngspice looked for /tmp/ci.q4mc/main/build/ctrl/sar_ctrl.vvp, could not open it, warned of mismatched XSPICE input counts and ran on with no controller, and the bench stopped on a record with no conversion, so sndr and model_agreement had no value at any corner. The bench now links the image into the run folder under a lower-case name, as signoff does for its own decks, and fails a run whose log says that an image could not be opened.
 
 ## Open
 
-**The sign-off budget.** The sign-off needs 179.6 CPU minutes on the machine of the last CI run, against the 120 minutes of the architecture's budget for the drawn core, so two cores need about 90 minutes where the budget plans 80 with installs. No run is over 55 minutes. adc_dc is half the sum, and its wake count holds 12 % of its time points. It stands in signoff/pending as row signoff_cpu. The levers tried so far, with their checks, are the entries under Sign-off cost; the two not taken are xtrtol 7, which moved codes at ff_hot, and the merged unit capacitors, which gained 12 % and lost the operating point.
+**The sign-off budget.** With the model, its planted fault, sar_power and the flow in place, the sign-off needs 246.3 CPU minutes over 117 runs in the clean-clone CI run of commit 8682642, against the 150 minutes that the architecture allows for them, so two cores would need about two hours. No run is over 55 minutes, and with four jobs CI took 77 min 28 s. adc_dc takes 77.9 minutes, the model's planted fault 44.6 and the model 28.6, each model run most of it in its transistor DC set. It stands in signoff/pending as row signoff_cpu. The levers tried, with their checks, are the entries under Sign-off cost: xtrtol 7 moved codes at ff_hot, the merged unit capacitors gained 12 % and lost the operating point, and the model's DC set started at ready converted other codes.
