@@ -20,7 +20,7 @@ CONFIGURATIONS = ("rutwake_sar", "sar_comparator", "sar_bootstrap")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 # what each bench runs, where it is not transistors
-SOURCES = {"model": "model", "ctrl_bench": "RTL in Icarus", "ctrl_flow": "OpenROAD flow"}
+SOURCES = {"model": "real-number model", "ctrl_bench": "RTL in Icarus", "ctrl_flow": "OpenROAD flow"}
 
 MARKER = "<!-- rows -->"
 
@@ -133,8 +133,8 @@ def main(arguments):
     template = TEMPLATE.read_text()
     if MARKER not in template:
         raise SystemExit(f"error: {TEMPLATE} has no {MARKER}")
-    generated = (f"The table is written by scripts/gen_datasheet.py from the spec/values.csv and spec/table.md "
-                 f"that {run_name} left. Edit doc/datasheet_template.md, not this file.\n\n")
+    generated = (f"The table is written by scripts/gen_datasheet.py from spec/values.csv and spec/table.md "
+                 f"of {run_name}. Edit doc/datasheet_template.md, not this file.\n\n")
     OUTPUT.write_text(template.replace(MARKER, generated + table(signoff_folder, schematic_folder)))
 
 

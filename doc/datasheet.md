@@ -1,0 +1,103 @@
+# rutwake-sar datasheet
+
+rutwake-sar is a 10-bit, 10 MS/s differential SAR ADC hard macro on IHP SG13G2, the telemetry converter of a buck controller. It samples a differential input of ±0.8 V around a 0.4 V common mode on two bootstrapped switches, converts it with monotonic capacitive switching on two 512-unit cap_cmim arrays, and delivers an offset binary code every sixteen periods of a 160 MHz clock. Between bursts it sleeps with its bias, reference buffer, comparator and controller supply switched off, and a wake-up handshake brings it back in about 1.65 µs.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| clk | input | 160 MHz, sixteen periods a conversion |
+| pd | input | power-down, active high, asynchronous |
+| vinp, vinn | analog input | 0 to 0.8 V each, 0.4 V common mode, ±0.8 V differential full scale |
+| vrefin | analog input | 0.8 V reference, high impedance |
+| dout[9:0] | output | offset binary, 512 at zero input |
+| dvalid | output | high for one period when dout is new |
+| ready | output | high once conversions are valid after wake-up |
+
+## Modes
+
+| Mode | pd | What runs | Supply current |
+|---|---|---|---|
+| Converting | low, ready high | everything, one conversion every 100 ns | row power |
+| Waking | low, ready low | bias, reference buffer, the controller and its wake count | |
+| Power-down | high | only the output clamps and the held reset; the clock may keep running at the pin | row pd_current, at 125 C |
+
+## Timing
+
+A frame is sixteen clock periods (100 ns at 160 MHz). smp is high from the falling edge in cycle 15 of the previous frame to the falling edge in cycle 2, and the input is sampled at that falling edge. The comparator fires at the rising edges of cycles 3 to 12 and makes the ten decisions MSB first. A decision that has not arrived by the next rising edge is forced to 0, which costs at most 1 LSB. dout and dvalid change at the rising edge of cycle 14, so a code leaves the macro 11.5 periods (72 ns) after its sampling instant, and dvalid is high for one period.
+
+When pd falls, sar_power switches the controller's supply on through its header, and holds the controller's reset for 37 to 54 ns (ff_hot to ss_cold), longer than the 19 to 22 ns the supply takes to come within 10 mV of vdd (hand runs of sar_power with the controller on transistors, design notes, Controller supply). en rises two periods after the reset falls, the bias and the reference buffer start, and a counter waits 240 periods (1.5 µs). ready then rises and frames start. Rows wake and wake_charged give the time from pd's fall to the first code within 1 LSB of its settled value, from an empty bank and from one charged to vdd. In power-down every controller output is clamped to vss, so no always-on gate sees a floating input.
+
+## Results
+
+Each row below holds at every corner of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and ff_hot (1.32 V, 125 C, best-case passives). A corner column gives the worst of the row's common modes, loads or temperatures at that corner, and the mismatch rows give the sigma over 30 samples at tt. The comparator and both bootstrapped switches are simulated from their extracted layouts (capacitance only) in every transistor bench, the other blocks from their schematics. The rows sndr and model_agreement come from the real-number model (model/sar_adc_model.sv) fitted at each corner to block runs of the same netlists, and the controller rows from its Icarus bench and its OpenROAD flow, on which no analog corner bears. The schematic column gives the worst corner of `signoff sim signoff/rutwake_sar.toml comparator comparator_noise switch --schematic` for the rows whose benches hold a drawn cell and were run on the schematic; the two rows at the end are the drawn cells' own configurations.
+
+The table is written by scripts/gen_datasheet.py from spec/values.csv and spec/table.md of the clean-clone CI run of commit 8682642 on 2026-12-25. Edit doc/datasheet_template.md, not this file.
+
+| Row | Limit | tt | ss_cold | ff_hot | Schematic, worst | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| function_tt | ≤ 2 LSB | 0.554 |  |  |  | adc_tt, transistors | met |
+| dc_error | ≤ 2 LSB | 0.554 | 1.706 | 1.126 |  | adc_dc, transistors | met |
+| power | ≤ 1.2 mW | 0.376 |  |  |  | adc_tt, transistors | met |
+| wake | ≤ 2 us | 1.652 | 1.665 | 1.646 |  | wake, transistors | met |
+| sndr | ≥ 56 dB | 59.12 | 59.03 | 58.29 |  | model, real-number model | met |
+| model_agreement | ≤ 1 LSB | 0.125 | 0.750 | 0.250 |  | model, real-number model | met |
+| cmp_delay | ≤ 3 ns | 0.654 | 1.477 | 0.378 | 1.376 | comparator, transistors | met |
+| cmp_noise | ≤ 0.6 mV | 0.262 | 0.245 | 0.362 | 0.412 | comparator_noise, transistors | met |
+| cmp_offset (stretch) | ≤ 5 mV sigma | 2.245 |  |  |  | comparator_offset, transistors | met (stretch) |
+| ron_flatness | ≤ 15 % | 1.806 | 4.165 | 1.298 | 0.858 | switch, transistors | met |
+| ref_pm | ≥ 50 deg | 69.72 | 73.28 | 64.93 |  | refbuf_loop, transistors | met |
+| ref_droop | ≤ 0.78 mV | 0.470 | 0.474 | 0.470 |  | droop, transistors | met |
+| bias_start | ≤ 500 ns | 51.66 | 74.79 | 40.74 |  | startup, transistors | met |
+| bias_level | ≥ 1 uA | 9.102 | 5.720 | 14.91 |  | startup, transistors | met |
+| pd_current (stretch) | ≤ 2 uA | 0.435 | 0.115 | 1.597 |  | pd_current, transistors | met (stretch) |
+| ctrl_bench | ≤ 0 | 0 |  |  |  | ctrl_bench, RTL in Icarus | met |
+| ctrl_reset | ≤ 0 | 0 |  |  |  | ctrl_bench, RTL in Icarus | met |
+| flow_setup | ≥ 0 ns | 0.073 |  |  |  | ctrl_flow, OpenROAD flow | met |
+| flow_hold | ≥ 0 ns | 0.073 |  |  |  | ctrl_flow, OpenROAD flow | met |
+| flow_drc | ≤ 0 | 0 |  |  |  | ctrl_flow, OpenROAD flow | met |
+| wake_charged | ≤ 2 us | 1.652 | 1.665 | 1.646 |  | wake, transistors | met |
+| full_scale_transition | ≤ 1 LSB | 0.343 | 0.312 | 0.360 |  | adc_dc, transistors | met |
+| transition_error | ≤ 1 LSB | 0.858 | 0.475 | 0.253 |  | adc_dc, transistors | met |
+| full_scale | ≤ 1 LSB | 0.542 | 0.333 | 0.667 |  | adc_dc, transistors | met |
+| capture_ns | ≤ 3.3 ns | 1.230 | 2.639 | 0.766 | 2.513 | comparator, transistors | met |
+| hold_error | ≤ 0.1 LSB | 0.010 | 0.047 | 0.052 | 0.059 | switch, transistors | met |
+| cmp_offset_drift | ≤ 0.78 mV sigma | 0.241 |  |  |  | comparator_offset, transistors | met |
+| cmp_offset_step | ≤ 0.78 mV sigma | 0.424 |  |  |  | comparator_offset, transistors | met |
+| cmp_delay, sar_comparator | ≤ 3 ns | 0.651 | 1.475 | 0.375 | 1.376 | comparator, transistors | met |
+| ron_flatness, sar_bootstrap | ≤ 15 % | 1.806 | 4.172 | 1.298 | 0.858 | switch, transistors | met |
+
+## Curves
+
+Each picture names the run that drew it in its lower left corner. The spectrum, the on-resistance and the linearity come from the model bench of the sign-off run, the comparator's delay from its comparator bench, and the wake-up from its wake bench.
+
+![Model spectrum](model_spectrum.png)
+
+The model's 1024-point spectrum at tt with the input at bin 503 and -1 dBFS, with the unit capacitors drawn from the kit's mismatch and the comparator's noise at its five common modes.
+
+![Model INL and DNL](model_inl_dnl.png)
+
+INL and DNL of the model at each corner from a slow ramp of 16 samples a code (`make linearity`), with the parameters that the model bench fitted at that corner, comparator noise and capacitor mismatch included. Over the three corners DNL lies within −0.60 and +0.40 LSB and INL within −0.46 and +0.38 LSB, with no missing code.
+
+![Comparator delay](comparator_delay.png)
+
+The extracted comparator's decision time at 1 mV (cmp_delay) and its fire to bit latch set through the kit cells (capture_ns), against common mode.
+
+![Switch on-resistance](switch_ron.png)
+
+The extracted switch's on-resistance against input at each corner, from the switch run of the model bench.
+
+![Wake-up](wake_vref.png)
+
+vref after a 2 µs sleep that starts with the bank at vdd, from the release of pd.
+
+## Layout
+
+![Comparator](sar_comparator_layout.png) ![Switch](sar_bootstrap_layout.png)
+
+The comparator (14.06 × 31.86 µm) and the bootstrapped switch (61.78 × 17.95 µm) as drawn by layout/sar_comparator.tcl and layout/sar_bootstrap.tcl.
+
+![Controller](controller_flow.png)
+
+The routed controller from the kit's OpenROAD flow, Metal1 to Metal3 (doc/controller_flow.md).
