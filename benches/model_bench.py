@@ -27,11 +27,9 @@ KIT_CELLS = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_s
 LISTED = ("sar_bootstrap", "sar_cdac", "sar_comparator", "sar_refbuf", "sar_bias")
 
 UNITS = 512
-TRACKING_UNITS = 40
 UNIT_SIDE_UM = 1.14
 COMMON_MODES = (0.0, 0.1, 0.2, 0.3, 0.4)
 RON_LEVELS_MV = (0, 100, 200, 300, 400, 500, 600, 700, 800)
-RECORD = 1024
 SINE_BIN = 503
 DC_SET_COUNT = 8
 
