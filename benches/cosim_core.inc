@@ -30,7 +30,8 @@ xcore vinp vinn vrefin smp cmp_clk swp8 swp7 swp6 swp5 swp4 swp3 swp2 swp1 swp0
 xcapture_p decision_p cmp_p vdd vss sg13g2_buf_4
 xcapture_n decision_n cmp_n vdd vss sg13g2_buf_4
 
-* Bridge delays are set to 1 ps, since the kit cells around them carry the real delays.
+* Bridge and co-simulation delays are set to 1 ps, since the kit cells around them carry the
+* real delays. d_cosim delays every output by 1 ns unless its own delay is given.
 * The controller's reset is controller_pd, which each deck drives.
 ato_digital [clk controller_pd decision_p decision_n] [digital_clk digital_pd digital_p digital_n] to_digital
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
@@ -38,7 +39,7 @@ ato_digital [clk controller_pd decision_p decision_n] [digital_clk digital_pd di
 actrl [digital_clk digital_pd digital_p digital_n]
 + [digital_smp digital_fire sp8 sp7 sp6 sp5 sp4 sp3 sp2 sp1 sp0 sn8 sn7 sn6 sn5 sn4 sn3 sn2 sn1 sn0
 + digital_en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 digital_dvalid digital_ready] controller
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/sar_ctrl.vvp"]
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/sar_ctrl.vvp"] delay=1p
 
 ato_analog [digital_smp digital_fire digital_en sp8 sp7 sp6 sp5 sp4 sp3 sp2 sp1 sp0 sn8 sn7 sn6 sn5 sn4 sn3 sn2 sn1 sn0]
 + [smp_line fire_line en_line p8 p7 p6 p5 p4 p3 p2 p1 p0 n8 n7 n6 n5 n4 n3 n2 n1 n0] to_analog
