@@ -1,4 +1,4 @@
-adc_dc: DC set, inputs near transitions and full-scale staircases through sar_core, controller co-simulated
+adc_dc: DC set and full-scale staircases through sar_core, controller co-simulated
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -7,7 +7,7 @@ adc_dc: DC set, inputs near transitions and full-scale staircases through sar_co
 .include cosim_core.inc
 .include adc_dc_inputs.inc
 
-* The inputs near transitions and the staircases resolve less than an LSB. At reltol
+* The staircases resolve less than an LSB. At reltol
 * 1e-3 four staircase codes moved at tt, while 3e-4 gave the same figures as 1e-4 at tt
 * and ff_hot. KLU is left out because it lost the operating point at ff_hot.
 .options reltol=3e-4
@@ -23,10 +23,11 @@ vcontroller_pd controller_pd pd 0
 
 .control
 set num_threads=1
-save dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+save clk smp dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 * A 1 ns print step lets the quiet spans between edges take long steps. Against 100 ps it
 * gave the same figures at tt and ff_hot, and one staircase code moved at ff_hot.
-tran 1n 5.93u
+tran 1n 5.73u
 wrdata codes.txt dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+wrdata edges.txt clk smp
 .endc
 .end

@@ -72,3 +72,27 @@ def codes_of_levels(levels_path, count, record, vdd):
     if len(codes) < count:
         raise RecordError(f"{len(codes)} conversions in {record} where {levels_path} has {count} levels")
     return levels, codes[:count]
+
+
+def falling_crossings(time, values, level):
+    below = values < level
+    found = np.flatnonzero(~below[:-1] & below[1:])
+    return np.array([time[i] + (values[i] - level) / (values[i] - values[i + 1]) * (time[i + 1] - time[i]) for i in found])
+
+
+def sampling_delays(path, vdd):
+    """Delay of each fall of smp from the fall of clk before it, both at half supply.
+
+    The file holds clk then smp, as the adc_dc bench writes them.
+    """
+    table = read_wrdata(path, 2)
+    time, clock, sample = table[:, -1], table[:, 0], table[:, 1]
+    clock_falls = falling_crossings(time, clock, vdd / 2)
+    delays = []
+    for fall in falling_crossings(time, sample, vdd / 2):
+        earlier = clock_falls[clock_falls <= fall]
+        if earlier.size:
+            delays.append(fall - earlier[-1])
+    if not delays:
+        raise RecordError(f"{path} shows no fall of smp after a fall of clk")
+    return np.array(delays)

@@ -47,17 +47,17 @@ def figures(record, tmp_path):
 def test_figures_of_a_quantizer_with_the_schematics_gain(tmp_path):
     found = figures("record_adc_dc.txt", tmp_path)
     assert found["code_error_lsb"] < 1
-    assert found["transition_code_error_lsb"] < 1
     assert found["full_scale_error_lsb"] < 1
     assert found["transition_error_lsb"] < 0.25
-    assert found["code_8_at_p0_050mv"] == 512
+    assert found["code_8_at_p780_000mv"] == 986
 
 
-def test_late_decision_near_a_transition_shows_in_its_row_alone(tmp_path):
-    clean, late = figures("record_adc_dc.txt", tmp_path), figures("record_adc_dc_late.txt", tmp_path)
-    assert late["transition_code_error_lsb"] == pytest.approx(clean["transition_code_error_lsb"] + 10, abs=1)
-    for name in ("code_error_lsb", "full_scale_error_lsb", "transition_error_lsb"):
-        assert late[name] == clean[name]
+def test_clipped_full_scale_input_shows_in_its_row_alone(tmp_path):
+    clean, clipped = figures("record_adc_dc.txt", tmp_path), figures("record_adc_dc_clipped.txt", tmp_path)
+    assert clean["full_scale_error_lsb"] < 1
+    assert clipped["full_scale_error_lsb"] == pytest.approx(10, abs=1)
+    for name in ("code_error_lsb", "transition_error_lsb"):
+        assert clipped[name] == clean[name]
 
 
 def test_record_of_the_dc_set_alone_is_refused(tmp_path):

@@ -18,9 +18,9 @@ LSB = 0.8 / 512
 
 # The adc_dc records quantize the bench's own levels with the schematic's gain of 0.95.
 ADC_DC_LEVELS = HERE.parents[1] / "benches" / "adc_dc_inputs.inc"
-ADC_DC_COUNT = 44
+ADC_DC_COUNT = 42
 GAIN = 0.95
-LATE_LEVEL = 9
+CLIPPED_LEVEL = 8
 
 
 def rows(codes):
@@ -44,8 +44,8 @@ def main():
     levels = np.array(deck_parameters(ADC_DC_LEVELS, [f"in{index}" for index in range(ADC_DC_COUNT)]))
     codes = np.floor(512 + GAIN * levels / LSB).astype(int)
     write("record_adc_dc.txt", rows(codes))
-    codes[LATE_LEVEL] -= 10
-    write("record_adc_dc_late.txt", rows(codes))
+    codes[CLIPPED_LEVEL] -= 10
+    write("record_adc_dc_clipped.txt", rows(codes))
 
 
 if __name__ == "__main__":
