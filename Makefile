@@ -7,7 +7,7 @@ LAYOUT := build/layout
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layout lvs-bootstrap plots rules sim test pytest signoff crossings mismatch linearity datasheet ctrl-bench flow clean
+.PHONY: all layout lvs-bootstrap plots rules sim test pytest signoff crossings mismatch carries linearity datasheet ctrl-bench flow clean
 
 all: design/sar_cdac.spice benches/adc_dc_inputs.inc $(CTRL)/sar_ctrl.spice $(CTRL)/sar_ctrl.vvp $(CTRL)/ready_state.inc layout
 
@@ -89,11 +89,9 @@ pytest:
 rules: layout
 	python3 -m measure.layout_rules $(DRAWN:%=$(LAYOUT)/%.gds)
 
-# Every configuration runs even when an earlier one fails, so CI shows them all. With
-# the model, its fault and the flow the runs sum to more than two jobs finish in CI's
-# 120 minutes, so four run at once, half of an 8-core machine, which leaves the runs
-# little to slow each other by.
-SIGNOFF_JOBS ?= 4
+# Every configuration runs even when an earlier one fails, so CI shows them all. The
+# runs sum to far more than two jobs finish in CI's 120 minutes, so one runs on each core.
+SIGNOFF_JOBS ?= $(shell nproc)
 
 signoff: all
 	status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; exit $$status
@@ -104,7 +102,11 @@ crossings: all
 	crossings/run.sh
 
 mismatch: all
-	signoff sim crossings/crossings.toml adc_dc --corner tt --samples 5 --out build/crossings/mismatch
+	signoff sim crossings/crossings.toml adc_dc adc_carry_mirrored --corner tt,ss_cold --samples 5 -j $(SIGNOFF_JOBS) --out build/crossings/mismatch
+
+# Code widths across the three carries at 0.125 LSB steps, for the datasheet
+carries: all
+	signoff sim crossings/crossings.toml adc_carry_fine --corner tt,ss_cold,ff_hot -j 3 --out build/crossings/carries
 
 # The model bench of the last `signoff run` leaves its parameters in these run folders.
 MODEL_RUNS ?= build/signoff/rutwake_sar/spec/model

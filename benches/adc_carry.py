@@ -27,13 +27,22 @@ LSB_V = 0.8 / 512
 # carry code, staircase step in LSB, levels either side
 CARRIES = ((256, 0.25, 6), (512, 0.5, 3), (768, 0.25, 6))
 
-# Six levels 0.35 mV apart span more than a code, so each line staircase holds a transition.
+# For the datasheet's code widths, outside the sign-off
+FINE_CARRIES = ((256, 0.125, 12), (512, 0.125, 12), (768, 0.125, 12))
+
+# Eight levels 0.35 mV apart span 1.6 codes, so each line staircase holds a transition.
 LINE_INPUTS = (-0.72, 0.72)
-LINE_LEVELS = 6
+LINE_LEVELS = 8
 LINE_STEP_V = 0.35e-3
 
-# Four levels a quarter LSB apart, each converted after -0.72 V, after +0.72 V and in a slow rising sequence
-MEMORY_START_V = 0.3090
+# The first conversion after the wake count read a code high at ss_cold, so one level is
+# converted before the first staircase and not judged.
+LEAD_IN = 1
+
+# Four levels a quarter LSB apart, each converted after -0.72 V, after +0.72 V and in a
+# slow rising sequence. The mismatch runs add the mirror group near -0.31 V.
+MEMORY_STARTS_V = (0.3090,)
+MIRRORED_MEMORY_STARTS_V = (0.3090, -0.3102)
 MEMORY_LEVELS = 4
 MEMORY_FROM = (-0.72, 0.72)
 
@@ -58,28 +67,40 @@ def staircase(center, step_v, side):
     return [center + index * step_v for index in range(-side, side + 1)]
 
 
-def plan(parameters, work):
+def memory_group(start):
+    memory = [start + index * LSB_V / 4 for index in range(MEMORY_LEVELS)]
+    return [value for low_or_high in MEMORY_FROM for level in memory for value in (low_or_high, level)] + memory
+
+
+def plan(parameters, work, carry_steps=CARRIES, memory_starts=MEMORY_STARTS_V):
     """The converted levels in order, with the sizes of their groups and the model's carries."""
-    carries = {code: model_carry(parameters, work / f"carry_{code}", code) for code, _, _ in CARRIES}
+    carries = {code: model_carry(parameters, work / f"carry_{code}", code) for code, _, _ in carry_steps}
     lines = [model_line_transition(parameters, work / f"line_{index}", level) for index, level in enumerate(LINE_INPUTS)]
 
     line_offsets = [(index - (LINE_LEVELS - 1) / 2) * LINE_STEP_V for index in range(LINE_LEVELS)]
-    stairs = [[lines[0] + offset for offset in line_offsets]]
-    stairs += [staircase(carries[code], step * LSB_V, side) for code, step, side in CARRIES]
+    stairs = [[lines[0] + line_offsets[0]] * LEAD_IN, [lines[0] + offset for offset in line_offsets]]
+    stairs += [staircase(carries[code], step * LSB_V, side) for code, step, side in carry_steps]
     stairs += [[lines[1] + offset for offset in line_offsets]]
+    stairs += [memory_group(start) for start in memory_starts]
 
-    memory = [MEMORY_START_V + index * LSB_V / 4 for index in range(MEMORY_LEVELS)]
-    group = [value for start in MEMORY_FROM for level in memory for value in (start, level)] + memory
-
-    levels = [level for stair in stairs for level in stair] + group
-    return levels, [len(stair) for stair in stairs] + [len(group)], carries
+    levels = [level for stair in stairs for level in stair]
+    return levels, [len(stair) for stair in stairs], carries
 
 
-def judge(levels, codes, sizes, carries):
-    line_low, *carry_stairs, line_high, group = zip(groups(levels, sizes), groups(codes, sizes))
+def code_widths(carry_steps, carry_stairs):
+    """Each code's width as its staircase reads it, for codes inside the staircase."""
+    for (code, step, _), (_, stair_codes) in zip(carry_steps, carry_stairs):
+        stair_codes = list(stair_codes)
+        for inner in range(min(stair_codes) + 1, max(stair_codes)):
+            print(f"width_{inner}_lsb = {stair_codes.count(inner) * step:.3f}")
+
+
+def judge(levels, codes, sizes, carries, carry_steps=CARRIES):
+    _, line_low, *carry_stairs, line_high = list(zip(groups(levels, sizes), groups(codes, sizes)))[:len(carry_steps) + 3]
+    memory_groups = list(zip(groups(levels, sizes), groups(codes, sizes)))[len(carry_steps) + 3:]
 
     widths = []
-    for (code, step, _), (stair_levels, stair_codes) in zip(CARRIES, carry_stairs):
+    for (code, step, _), (stair_levels, stair_codes) in zip(carry_steps, carry_stairs):
         width = carry_width_lsb(stair_codes, code, step)
         widths.append(width)
         print(f"model_transition_{code}_mv = {carries[code] * 1e3:.3f}")
@@ -97,23 +118,26 @@ def judge(levels, codes, sizes, carries):
         print(f"transition_{code}_mv = {level * 1e3:.3f}")
     print(f"carry_error_lsb = {transition_error_lsb([line_low, line_high], judged):.3f}")
 
-    _, group_codes = group
+    if carry_steps != CARRIES:
+        code_widths(carry_steps, carry_stairs)
+
     pairs = 2 * MEMORY_LEVELS
-    after_low = group_codes[1:pairs:2]
-    after_high = group_codes[pairs + 1:2 * pairs:2]
-    slow = group_codes[2 * pairs:]
-    shift_low, shift_high, worst = memory_lsb(after_low, after_high, slow)
-    print(f"memory_after_low_lsb = {shift_low:.3f}")
-    print(f"memory_after_high_lsb = {shift_high:.3f}")
-    print(f"memory_lsb = {worst:.3f}")
+    for group_levels, group_codes in memory_groups:
+        label = level_label(group_levels[1])
+        shift_low, shift_high, worst = memory_lsb(group_codes[1:pairs:2], group_codes[pairs + 1:2 * pairs:2], group_codes[2 * pairs:])
+        print(f"memory_at_{label}mv_after_low_lsb = {shift_low:.3f}")
+        print(f"memory_at_{label}mv_after_high_lsb = {shift_high:.3f}")
+        print(f"memory_lsb = {worst:.3f}")
 
 
-def main():
+def main(mode):
     folder, header, netlist, vdd, vref, vcm = corner()
+    carry_steps = FINE_CARRIES if mode == "fine" else CARRIES
+    memory_starts = MIRRORED_MEMORY_STARTS_V if mode == "mirrored" else MEMORY_STARTS_V
 
     # The placement needs no noise or mismatch, as in adc_dc's comparison.
     parameters, _ = fit(folder, header, netlist, vref, vcm, noise=False)
-    levels, sizes, carries = plan(parameters, folder / "model")
+    levels, sizes, carries = plan(parameters, folder / "model", carry_steps, memory_starts)
 
     # The deck is adc_dc's with these levels in place of its own, and a longer run.
     swapped = {"adc_dc_inputs.inc": [f"* levels placed by benches/adc_carry.py from the model's carries", *inputs.source_lines(levels)]}
@@ -127,8 +151,11 @@ def main():
     levels, codes = codes_of_levels(levels_file, len(levels), run_folder / "codes.txt", vdd)
     for index, (level, code) in enumerate(zip(levels, codes)):
         print(f"code_{index}_at_{level_label(level)}mv = {code}")
-    judge(levels, codes, sizes, carries)
+    judge(levels, codes, sizes, carries, carry_steps)
 
 
 if __name__ == "__main__":
-    run_bench(main, "adc_carry")
+    mode = sys.argv[1] if len(sys.argv) > 1 else "signoff"
+    if mode not in ("signoff", "fine", "mirrored"):
+        sys.exit(f"adc_carry: unknown mode {mode}")
+    run_bench(lambda: main(mode), "adc_carry")

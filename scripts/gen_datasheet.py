@@ -19,8 +19,9 @@ OUTPUT = ROOT / "doc/datasheet.md"
 CONFIGURATIONS = ("rutwake_sar", "sar_comparator", "sar_bootstrap")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
-# what each bench runs, where it is not transistors
-SOURCES = {"model": "real-number model", "ctrl_bench": "RTL in Icarus", "ctrl_flow": "OpenROAD flow"}
+# what each bench or figure runs, where it is not transistors
+SOURCES = {"model": "real-number model", "ctrl_bench": "RTL in Icarus", "ctrl_flow": "OpenROAD flow",
+           "adc_dc.mad_lsb": "real-number model against transistors"}
 
 MARKER = "<!-- rows -->"
 
@@ -115,7 +116,7 @@ def table(signoff_folder, schematic_folder):
                 corners.append(formatted(worst(row, at_corner)))
             schematic_values = [float(entry["value"]) for entry in schematic if entry["row"] == name]
             bench = row["figure"].split(".")[0]
-            source = SOURCES.get(bench, "transistors") if found else "not run"
+            source = SOURCES.get(row["figure"], SOURCES.get(bench, "transistors")) if found else "not run"
             label = f"{name} (stretch)" if row.get("stretch") else name
             if configuration != "rutwake_sar":
                 label += f", {configuration}"

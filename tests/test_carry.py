@@ -51,21 +51,23 @@ def figures(levels, codes, sizes, carries, capsys):
     return dict((name.strip(), float(value)) for name, value in (line.split("=") for line in capsys.readouterr().out.splitlines() if "=" in line))
 
 
-def ideal_plan(gain=0.97, offset_v=0.4e-3):
-    carries = {code: (code - 512) * LSB / gain - offset_v for code, _, _ in adc_carry.CARRIES}
+def ideal_plan(gain=0.97, offset_v=0.4e-3, carry_steps=adc_carry.CARRIES, memory_starts=adc_carry.MEMORY_STARTS_V):
+    carries = {code: (code - 512) * LSB / gain - offset_v for code, _, _ in carry_steps}
     lines = [-0.72, 0.72]
-    stairs = [[lines[0] + (index - 2.5) * adc_carry.LINE_STEP_V for index in range(6)]]
-    stairs += [adc_carry.staircase(carries[code] + 0.05 * LSB, step * LSB, side) for code, step, side in adc_carry.CARRIES]
-    stairs += [[lines[1] + (index - 2.5) * adc_carry.LINE_STEP_V for index in range(6)]]
-    memory = [adc_carry.MEMORY_START_V + index * LSB / 4 for index in range(4)]
-    group = [value for start in (-0.72, 0.72) for level in memory for value in (start, level)] + memory
-    levels = [level for stair in stairs for level in stair] + group
-    return levels, [len(stair) for stair in stairs] + [len(group)], carries
+    offsets = [(index - 3.5) * adc_carry.LINE_STEP_V for index in range(adc_carry.LINE_LEVELS)]
+    stairs = [[lines[0] + offsets[0]], [lines[0] + offset for offset in offsets]]
+    stairs += [adc_carry.staircase(carries[code] + 0.05 * LSB, step * LSB, side) for code, step, side in carry_steps]
+    stairs += [[lines[1] + offset for offset in offsets]]
+    stairs += [adc_carry.memory_group(start) for start in memory_starts]
+    levels = [level for stair in stairs for level in stair]
+    return levels, [len(stair) for stair in stairs], carries
 
 
-def test_ideal_converter_meets_every_carry_row(capsys):
+def test_ideal_converter_meets_every_carry_row_whatever_its_lead_in_reads(capsys):
     levels, sizes, carries = ideal_plan()
-    found = figures(levels, quantized(levels), sizes, carries, capsys)
+    codes = quantized(levels)
+    codes[0] += 1
+    found = figures(levels, codes, sizes, carries, capsys)
     assert found["carry_256_width_lsb"] >= 0.75 and found["carry_768_width_lsb"] >= 0.75
     assert found["carry_width_lsb"] >= 0.5
     assert found["carry_error_lsb"] < 0.5
@@ -83,6 +85,21 @@ def test_skipped_768_and_memory_after_the_high_level_fail(capsys):
     assert found["carry_768_width_lsb"] == 0
     assert found["carry_width_lsb"] == 0
     assert found["carry_error_lsb"] >= 0.75
-    assert found["memory_after_high_lsb"] == pytest.approx(2)
-    assert found["memory_after_low_lsb"] == 0
+    assert found["memory_at_p309_000mv_after_high_lsb"] == pytest.approx(2)
+    assert found["memory_at_p309_000mv_after_low_lsb"] == 0
     assert found["memory_lsb"] == pytest.approx(2)
+
+
+def test_fine_staircases_print_each_inner_code_and_both_memory_groups(capsys):
+    levels, sizes, carries = ideal_plan(carry_steps=adc_carry.FINE_CARRIES, memory_starts=adc_carry.MIRRORED_MEMORY_STARTS_V)
+    codes = quantized(levels)
+    start = sum(sizes[:-1])
+    for index in range(start + 1, start + 8, 2):
+        codes[index] -= 1
+    adc_carry.judge(levels, codes, sizes, carries, adc_carry.FINE_CARRIES)
+    lines = capsys.readouterr().out.splitlines()
+    widths = [float(line.split("=")[1]) for line in lines if line.startswith("width_")]
+    assert len(widths) >= 6 and all(0.875 <= width <= 1.125 for width in widths)
+    memory = [float(line.split("=")[1]) for line in lines if line.startswith("memory_lsb")]
+    assert memory == pytest.approx([0, 1])
+    assert any(line.startswith("memory_at_m310_200mv_after_low_lsb = -1.000") for line in lines)
