@@ -90,8 +90,10 @@ rules: layout
 	python3 -m measure.layout_rules $(DRAWN:%=$(LAYOUT)/%.gds)
 
 # Every configuration runs even when an earlier one fails, so CI shows them all. The
-# runs sum to far more than two jobs finish in CI's 120 minutes, so one runs on each core.
-SIGNOFF_JOBS ?= $(shell nproc)
+# runs sum to far more than two jobs finish in CI's 120 minutes. Five run at once: with
+# a job on each of eight cores the runs slowed each other so much that adc_tt, the
+# longest, came near its limit.
+SIGNOFF_JOBS ?= 5
 
 signoff: all
 	status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; exit $$status

@@ -35,6 +35,9 @@ xsample smp sample_in vdd 0 sg13g2_buf_4
 xcore vinp vinn vrefin smp 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 en cmp_p cmp_n vdd 0 sar_core
 .ic v(xcore.vref)={vref} v(xcore.xswitch_p.bottom)=0 v(xcore.xswitch_n.bottom)=0
 
+* The top plates float while smp is low at power-up, as in the co-simulated benches.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 save vinp vinn smp xcore.xdac_p.bot5 xcore.xdac_p.bot3 xcore.xdac_n.bot5 xcore.xdac_n.bot3 xcore.topp xcore.topn

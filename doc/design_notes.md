@@ -130,6 +130,21 @@ The peak is the bank charging through the header just after the release; the ben
 
 **The comparator's fire moves the top plates apart.** In the four runs of that copy (extracted at 1e-3 and 1e-4, schematic at 1e-3, and extracted with the controller co-simulated at 1e-3), topp rose by 10 to 13 mV and topn by 7 to 9 mV within 0.1 ns of each fire, so the plates moved 2.8 to 4.8 mV apart at every decision from 0.07 V to 0.42 V common mode. It acts as a fixed offset of about 3.5 mV that the two-point fit removes. The comparator benches, whose plates are one capacitor each, show no such step, so its cause lies in how the core loads the two plates, and it was not traced further.
 
+## Carries and memory
+
+**Every plate moved 1 ns after its decision in the co-simulated benches.** This was finding V6. ngspice's d_cosim model delays each of its outputs by its own delay parameter, 1 ns unless given, and benches/cosim_core.inc had set only the bridges' delays. It now sets `delay=1p`, so the kit cells around the controller carry the only delays. adc_dc now prints smp's delay from the clock's falling edge (smp_delay_ns). The runs below were made with `signoff sim` on the committed DAC before the drivers were resized; the "before" figures of adc_dc and wake are those of the clean-clone CI run of commit 8682642, and smp's delay before comes from a copy of the adc_dc deck cut after its first conversion.
+
+| Figure | tt before | tt after | ff_hot before | ff_hot after |
+|---|---|---|---|---|
+| smp_delay_ns | 1.119 | 0.120 | 1.103 | 0.104 |
+| adc_dc, DC set codes | 73 198 323 449 574 700 825 950 | the same | 76 200 324 449 574 699 824 948 | the same |
+| adc_dc, code_error_lsb | 0.554 | 0.554 | 1.126 | 1.126 |
+| adc_dc, transition_error_lsb | 0.343 | 0.337 | 0.360 | 0.420 |
+| wake, wake_us | 1.652 | 1.651 | 1.646 | 1.645 |
+| wake, code after ready | 950 | 950 | 948 | 948 |
+
+**The DC set could not see a missing code.** The DC set sits 59 LSB or more from every major carry, so the converter skipped codes at ff_hot and remembered its last sample at ss_cold while every row passed (findings V1, V4, X1, X2). adc_carry converts staircases across the 256, 512 and 768 carries, each placed around the carry of the model fitted at that corner, two staircases near ±0.72 V that give the line the carries are judged against, and a memory group of four levels near +0.31 V, each converted after −0.72 V, after +0.72 V and in a slow rising sequence. The transition inputs of adc_dc, which sat 12 LSB from their carries at ideal-gain positions (finding V4), are gone with their row transition_error. We ran adc_carry first on the committed design, with `signoff sim signoff/rutwake_sar.toml adc_carry --corner ff_hot,ss_cold`. At ff_hot the 256 staircase read 255 at none of its levels and the 768 staircase never reached 768 (767 read at eleven levels), so carry_width read 0. At ss_cold the memory group read 699 699 699 700 after −0.72 V, 703 at all four levels after +0.72 V and 700 700 701 701 in the slow sequence, a memory of −0.75 and +2.50 LSB, and the carries were 0.40 LSB off the line. The ss_cold run also failed outright: its first conversion after the wake count read 71 where the next three levels of the −0.72 V staircase read 70, so that staircase held no rising transition. The bench now converts one lead-in level before the first staircase and judges it nowhere, and its line staircases have eight levels 0.35 mV apart, as in adc_dc.
+
 ## Comparator
 
 **Second stage fires at an NMOS threshold.** This was finding T1. The first design's latch (PMOS M7 and M8 gated by din and dip, NMOS tail) regenerated only when dip and din approached vdd - |Vtp|. At 0 V common mode the pair's source sits near 0.64 V, so the drains had to climb past the pair's saturation limit (about its gate plus |Vtp|), the pre-amplifier gain collapsed before the latch decided, and every mismatch after the pair reached the input about three times larger: offset sigma 2.75 mV at 0.4 V and 5.17 mV at 0 V, signed step 0.4 V minus 0 V with a sigma of 2.83 mV, and capture_ns 3.24 ns at ss_cold and 0.45 V. Three attempts on the first design's latch pair M3 and M4 (6 um and 3 um by 1 um) cut the spread row only from 1.76 mV to 1.45 mV and pushed capture_ns past 3.3 ns. The second stage is now StrongARM-like: lp and ln are precharged to vdd in reset by MP1 and MP2, the cross-coupled NMOS M3 and M4 sit on NMOS inputs M7 (gate din) and M8 (gate dip), and PMOS M5 and M6 restore the losing side. Nothing conducts until dip and din pass about an NMOS threshold, where the pair is still saturated at 0 V common mode, and after the decision no current flows. MT2 is gone. A 5 mV step in series with one gate at a time (nominal models, tt) moves the input offset by 4.92 mV for M1 at every common mode, by 1.33 mV at 0 V and 1.02 mV at 0.4 V for M7, by about 0.2 mV for M3 and by nothing measurable for M5: the pre-amplifier gain seen by the second stage is about 4 at 0 V and 5 at 0.4 V, so the threshold difference of M7 and M8 sets the step. They were therefore made 2.4 um2 each (8 um by 0.3 um).
