@@ -5,22 +5,39 @@
 * clock inverter
 * pull-up sets the reset edge of MT1, MR1 and MR2
 XMCKP clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* pull-down sets the fire edge
-XMCKN clkb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Pull-down sets the fire edge. It also drives MT2 and the neutralising capacitors, and 1.5 um
+* brings the ss_cold capture at 0.45 V back to 2.58 ns on the schematic (2.61 ns at 1 um).
+XMCKN clkb clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * pre-amplifier
 * Near 0 V common mode the tail saturates and sets the pair current; near 0.45 V it is in triode
-* with about 0.1 V across it and its resistance sets the current. 1.5 um brings the ss_cold
-* decision at 0.45 V to 2.55 ns of capture (2.74 ns at 1 um), and the larger current at 0 V is
-* paid for by the wider pair and the 24 fF integration capacitors below.
+* with about 0.1 V across it and its resistance sets the current. 1.5 um and the larger current
+* at 0 V are paid for by the integration capacitors below. 1.8 um cut the ss_cold capture to
+* 2.44 ns but raised the offset step's sigma on the schematic from 0.63 to 0.79 mV, since the
+* pair then runs at a higher overdrive at 0 V than at 0.4 V.
 XMT1 tail clkb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-* Wide and short for gm/Id at low current density, 3 um2 for about 1.8 mV sigma of threshold
-* difference. Bulk at vdd: the body effect raises |Vt| at low common mode, so at 0 V the pair
-* stays saturated while dip and din climb to the NMOS threshold where the second stage fires.
-* Input capacitance 17 fF in reset and 21 to 22 fF while evaluating, under the 25 fF budget.
-* Four fingers, so each side splits into two 10 um halves for the common-centroid quad.
-XM1 dip inp tail vdd sg13_lv_pmos w=20u l=0.15u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XM2 din inn tail vdd sg13_lv_pmos w=20u l=0.15u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* Holds the tail at vss in reset. Left floating, the tail leaked down towards the inputs by an
+* amount that depended on temperature and on how long the comparator had rested, so each fire
+* started from another level and the first fire after a rest moved both plates by 1 to 3 mV.
+* Held at vss the pair is off in reset and draws nothing: its gates sit at or above its source.
+XMT2 tail clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The rising tail kicks both top plates through these gates, so their area is kept to what the
+* offset needs: 2.1 um2 for about 2.1 mV sigma of threshold difference. Over 30 samples the
+* drawn cell gives an offset sigma of 2.3 mV and a step sigma of 0.39 mV (3.2 and 0.63 mV on
+* the schematic, which has one device a side where the drawn cell has four). Short for gm/Id
+* at low current density.
+* Bulk at vdd: the body effect raises |Vt| at low common mode, so at 0 V the pair stays
+* saturated while dip and din climb to the NMOS threshold where the second stage fires.
+* Four fingers, so each side splits into two 7 um halves for the common-centroid quad.
+XM1 dip inp tail vdd sg13_lv_pmos w=14u l=0.15u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
+XM2 din inn tail vdd sg13_lv_pmos w=14u l=0.15u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
+* Neutralising capacitors, 4.6 fF from each input to clkb. clkb falls as the tail rises, so they
+* take back the charge that the tail couples into the plates through the pair. Over the
+* integration window the common-mode kick on two 1.15 pF plates falls from 4 to 5 mV to within
+* 0.4 mV at every corner and common mode. Input capacitance with them is 17 to 18 fF in reset
+* and 19 to 20 fF while evaluating, under the 25 fF budget.
+XCNP inp clkb cap_cmim w=1.7u l=1.7u
+XCNN inn clkb cap_cmim w=1.7u l=1.7u
 * Empty about 50 fF from near vdd within the 0.5 ns reset at ss_cold, and turn M7 and M8 off
 * early so the precharge of lp and ln is not fought; outputs reset in 0.35 ns at ss_cold.
 XMR1 dip clkb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u

@@ -24,7 +24,7 @@ First review
      - A timed-out decision recorded 0 and moved no plate, so an input just above code 768 converted to 512.
      - serious
      - A missing decision is forced to 0 at the next rising edge and pulls the N side like a real 0, costing at most 1 LSB.
-     - ``adc_dc`` bench, row ``transition_error`` (inputs 0.05 mV above the 512 and 768 transitions, within 1 LSB after the two-point fit).
+     - ``ctrl_bench`` withholds each decision in turn and checks the code. On transistors no DC input times a decision out (a 0.1 mV residue decides in about 1.7 ns, finding Y5), and the transition inputs that stood for this check sat 12 LSB from their carries (finding V4) and are gone; a conversion with the comparator's inputs held low on the bench side is still to come in ``adc_carry``.
    * - R3
      - The comparator's clock polarity was stated both ways, and one of them converts every input to 0.
      - moderate
@@ -147,7 +147,7 @@ The landed design was run again on a clean clone, its comparator waveforms were 
      - The model plan sampled the input on the top plates only, while the DAC also samples it on the 40 tracking units, which puts the model about 36 codes off at ±0.72 V.
      - serious
      - The model samples on the tracking units and steps them to vref, and takes the top-plate parasitic from a block run.
-     - ``model`` bench, row ``model_agreement``, which prints the model's codes at ±0.72 V beside the transistors' at each corner; the planted fault tests/faults/tracking_without_bit_three.patch must miss it.
+     - ``adc_dc`` bench, row ``model_agreement``, which prints the model's codes of the DC set beside the transistors' at each corner. The planted fault that dropped bit 3 from the tracking set reran the transistor DC set at every corner and is gone; the model's fault is now a slip in the bank that must miss ``sndr``.
    * - U2
      - With the model and its fault at their real cost the sign-off would reach 140 to 150 CPU-minutes.
      - moderate
@@ -163,3 +163,104 @@ The landed design was run again on a clean clone, its comparator waveforms were 
      - moderate
      - A deck that resolves less than an LSB keeps 1e-4 unless a run at both tolerances gives the same figures at tt and ff_hot.
      - ``adc_dc`` at reltol 3e-4 and 1e-4, and ``wake`` and ``pd_current`` at 1e-3 and 1e-4, compared at tt and ff_hot in the design notes (Sign-off cost), with the 10 ps step check of ``adc_dc`` repeated at 3e-4. ``adc_tt`` at 1e-3, 3e-4 and 1e-4 at tt, its only corner, in the design notes (Whole converter), where 1e-3 flipped latch decisions.
+
+Review of the third landing
+---------------------------
+
+Staircases of 0.2 mV steps across the major carries, run through copies of the sign-off's adc_dc deck, found missing codes at ff_hot and a memory of the last sample at ss_cold that no row could see, and a comparison of the model with the transistors on a fast sine found the model sampling and settling too early (V1 to V7). Two more readers worked out the mechanisms (X1, X2) and then read the revised plan and its work orders (W2 to W6, Y1 to Y5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The DAC's pull-ups, whose abs(Vgs) is only vref, let the bottom plates still on vref follow the top plate after a move, so the carries at 256 and 768 landed about 0.4 LSB late at tt and ss_cold.
+     - serious
+     - Every pull-up is sized against its pull-down so that a plate is held about as firmly on vref as on ground (design/gen_cdac.py).
+     - ``adc_carry``, rows ``carry_width`` and ``carry_error``, at every corner. A settling bench of its own, ``dac_settle``, and the 0.25 LSB rule at 2.95 ns are still to come.
+   * - V2
+     - The comparator's kick depends on the code, because the side with more plates on vref moves further at each fire.
+     - serious
+     - The pull-ups of V1, a tail held at vss in reset, a smaller pair and neutralising capacitors from the inputs to clkb.
+     - ``kick`` bench, row ``kick``, in the worst imbalance at every corner.
+   * - V3
+     - The model's kick term can only scale the DAC and is fitted on the set it is judged on, and its fit window at ss_cold ends before the kick peaks.
+     - serious
+     - Still to come: a kick that depends on the decision's state, fitted on other states, and a model DAC that settles through the measured drivers.
+     - ``adc_dc`` prints the model's codes of the DC set beside the transistors'; ``adc_carry`` places its staircases from the model's carries and prints both.
+   * - V4
+     - The transition inputs sat at ideal-gain positions, 12 LSB below the 768 carry at tt, so they were two more DC points.
+     - moderate
+     - They are gone, with their row ``transition_error``. The carry staircases are placed at each corner's own carries.
+     - ``adc_carry`` at every corner.
+   * - V5
+     - The wake row takes its settled code from three codes at one input, and the comparator's floating tail made the first fire after a rest move both plates.
+     - moderate
+     - The tail is held at vss in reset. A longer wake record at two inputs is still to come.
+     - ``wake`` as before; ``adc_carry`` converts a lead-in level before its first staircase, since at ss_cold the first code after the wake count read one code high.
+   * - V6
+     - Every co-simulated deck ran each controller output 1 ns late, through d_cosim's own default delay.
+     - serious
+     - The d_cosim delay is set to 1 ps in benches/cosim_core.inc.
+     - ``adc_dc`` prints ``smp_delay_ns``; adc_dc and wake at tt and ff_hot before and after in the design notes (Carries and memory).
+   * - V7
+     - The model samples at the clock's edge and steps the tracking units at once, where the transistors sample about 0.7 ns later and the tracking step was 45 % done 3 ns after smp fell.
+     - moderate
+     - The tracking bits' series pull-ups are resized with the other pull-ups. The model's aperture and tracking step are still to come.
+     - Still to come: the fast-sine comparison of model and transistors outside CI.
+   * - W2
+     - The bit-cycle budget and the flow's delays contradicted each other.
+     - serious
+     - Still to come: the flow's input and output delays of 2.0 ns and 2.95 ns and the comparator bench loaded with the resized driver.
+     - ``ctrl_flow``, rows ``flow_setup`` and ``flow_hold``, with the present constraints.
+   * - W3
+     - A carry judged against the DC set's line can fail an ideal converter, since that line passes through quantized codes.
+     - serious
+     - Carries are judged against the line through the transitions of two staircases near ±0.72 V.
+     - ``adc_carry``, row ``carry_error``; tests/test_carry.py converts an ideal quantizer through the bench's own judgement.
+   * - W4
+     - A staircase placed by a defect-free model can miss the defect it is for and still pass.
+     - serious
+     - A carry whose code below was never read counts as 0 wide.
+     - ``adc_carry``, row ``carry_width``; tests/test_carry.py.
+   * - W5
+     - The sign-off's CPU budget cannot be met as planned.
+     - serious
+     - The budget stays an aim with an allocation in the design notes.
+     - ``.ci/run``'s CPU sum; row ``signoff_cpu`` in signoff/pending.
+   * - W6
+     - A fixed kick window misses the kick's peak at ss_cold, and the settling bench left out the tracking units' step to vref.
+     - moderate
+     - The kick is judged over the comparator's integration time measured in the same run. The settling bench is still to come.
+     - ``kick`` at every corner.
+   * - X1
+     - Codes 255 and 768 were skipped at ff_hot because the kick became differential in the array.
+     - serious
+     - As V1 and V2.
+     - ``adc_carry`` and ``kick`` at every corner.
+   * - X2
+     - The converter remembered its last sample at ss_cold through the P side's tracking units, whose transmission gate settled with a time constant near 12 ns.
+     - serious
+     - Wider tracking gates.
+     - ``tracking`` bench, row ``tracking_settle``; ``adc_carry``, row ``memory``, at every corner.
+   * - Y1
+     - The carries and the memory group inside adc_dc would take it past its 50-minute cap.
+     - serious
+     - They run in a second co-simulated bench, ``adc_carry``.
+     - Each run's minutes in ``.ci/run``'s CPU list.
+   * - Y2
+     - A memory row from pairs of levels resolves nothing finer than a code and cannot see a shift common to both orders.
+     - serious
+     - Four levels a quarter LSB apart, each after −0.72 V, after +0.72 V and in a slow sequence, and the larger of the two orders' mean differences.
+     - ``adc_carry``, row ``memory``; tests/test_carry.py.
+   * - Y3
+     - At half-LSB steps a code narrower than half an LSB is still read often.
+     - serious
+     - Quarter-LSB steps at 256 and 768, whose code must be read at two levels or more.
+     - ``adc_carry``, row ``carry_width``.
+

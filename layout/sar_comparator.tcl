@@ -1,7 +1,7 @@
 # Run from the project root with make layout.
 # Coordinates are in microns and mirrored about x = 0, the axis of the input
 # quad and of every second-stage pair. Metal2 runs across, Metal3 runs up and
-# down, and Metal4 to TopMetal1 serve only the two integration capacitors.
+# down, and Metal4 to TopMetal1 serve only the capacitors.
 
 units microns
 drc off
@@ -98,18 +98,19 @@ load sar_comparator
 box values 0 0 0 0
 
 # input quad
-# Each row is one diffusion of four 5 um fingers, ABBA in the upper row and
+# Each row is one diffusion of four 3.5 um fingers, ABBA in the upper row and
 # BAAB in the lower one. B's fingers in the upper row share their drain and
 # form one 2-finger half of M2, A's two end fingers the matching half of M1,
-# and the lower row holds the other halves. A single 5 um dummy closes each
+# and the lower row holds the other halves. A single dummy finger closes each
 # end of each row with every terminal on vdd.
 set upper_y 3.87
 set lower_y -3.87
 set dummy_x 1.85
+set finger_w 3.5
 foreach row {upper lower} y [list $upper_y $lower_y] contact {bottom top} {
-    device $row quad_$row pmos 5 0.15 4 0 $y $contact 0
-    device dummy_${row}_left dummy_$row pmos 5 0.15 1 -$dummy_x $y $contact
-    device dummy_${row}_right dummy_$row pmos 5 0.15 1 $dummy_x $y $contact
+    device $row quad_$row pmos $finger_w 0.15 4 0 $y $contact 0
+    device dummy_${row}_left dummy_$row pmos $finger_w 0.15 1 -$dummy_x $y $contact
+    device dummy_${row}_right dummy_$row pmos $finger_w 0.15 1 $dummy_x $y $contact
 }
 
 # Metal2 straps across each row, mirrored about the channel at y = 0
@@ -187,12 +188,26 @@ sg13g2::nwell_draw
 device mt1 tail pmos 1.5 0.13 1 0 $tail_y top
 via via1 m1 m2 [column mt1 0] $tail_top
 via via1 m1 m2 [column mt1 1] $vdd_upper
-across m2 $tail_top -$tail_x $tail_x
 foreach x [list -$tail_x $tail_x] {
     via via2 m2 m3 $x $tail_top
     along m3 $x $tail_top [dict get $strap lower tail_far]
 }
 tap_down 0 [gate_contact mt1] $clkb_top
+
+# MT2 holds the tail at vss in reset, outside the well to the left of MT1.
+# Its source reaches vss down the left side on Metal3, which joins the
+# bottom plate of the din capacitor above the first substrate tie.
+set hold_x -4.6
+set hold_vss_y [expr {$tail_y - 0.77}]
+set vss_x -5.0
+device mt2 tail_reset nmos 0.5 0.13 1 $hold_x $tail_top top
+via via1 m1 m2 [column mt2 1] $tail_top
+across m2 $tail_top [column mt2 1] $tail_x
+tap_down [column mt2 0] [strip_end mt2 bottom] $hold_vss_y
+across m2 $hold_vss_y [expr {$vss_x - 0.3}] [column mt2 0]
+via via2 m2 m3 $vss_x $hold_vss_y
+tap_down $hold_x [gate_contact mt2] $clkb_top
+along m3 $vss_x $hold_vss_y [expr {$well_bottom - 0.6}]
 
 # The dummies reach vdd through straps beyond the far ends of the rows, which
 # also screen the quad from the clock above it. Each gate contact joins the
@@ -299,10 +314,48 @@ foreach side {-1 1} net_x [list $din_x $dip_x] {
     stack $x $first_tie [expr {$first_tie + 0.5}]
 }
 
+# neutralising capacitors
+# Right of the well, outside the quad, the capacitors of inp and inn share one
+# Metal5 bottom plate on clkb, which reaches it from the clkb line over MT1.
+# Each top plate runs right on TopMetal1 to its own island, and Metal3 drops
+# from there to the input's track. Their TopMetal1 stay 1.64 um apart.
+load neutralising -silent
+sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] {w 1.7 l 1.7 doports 0}]
+load sar_comparator
+set neutral_x 5.2
+set neutral_island_x 7.9
+set neutral_drop [dict create inp 8.6 inn 9.2]
+set neutral_y [dict create inp 3.35 inn 6.8]
+set neutral_track [dict create inp [dict get $track inp_low] inn [dict get $track inn_high]]
+foreach net {inp inn} {
+    set y [dict get $neutral_y $net]
+    set drop [dict get $neutral_drop $net]
+    box values 0 0 0 0
+    getcell neutralising child 0 0 parent $neutral_x $y
+    rect m6 [expr {$neutral_x - 0.85}] [expr {$y - 0.9}] [expr {$neutral_island_x + 0.9}] [expr {$y + 0.9}]
+    rect m5 [expr {$neutral_island_x - 0.8}] [expr {$y - 0.8}] [expr {$neutral_island_x + 0.8}] [expr {$y + 0.8}]
+    rect via5 [expr {$neutral_island_x - 0.4}] [expr {$y - 0.4}] [expr {$neutral_island_x + 0.4}] [expr {$y + 0.4}]
+    via via4 m4 m5 $neutral_island_x [expr {$y - 0.65}]
+    across m4 [expr {$y - 0.65}] $neutral_island_x $drop
+    via via3 m3 m4 $drop [expr {$y - 0.65}]
+    along m3 $drop [expr {$y - 0.65}] [dict get $neutral_track $net]
+    via via2 m2 m3 $drop [dict get $neutral_track $net]
+    across m2 [dict get $neutral_track $net] $cell_right $drop
+}
+set plate_low [expr {[dict get $neutral_y inp] - 1.45}]
+set plate_high [expr {[dict get $neutral_y inn] + 1.45}]
+rect m5 [expr {$neutral_x - 1.45}] $plate_low [expr {$neutral_x + 1.45}] $plate_high
+via via4 m4 m5 $neutral_x [expr {$plate_high - 0.3}]
+along m4 $neutral_x [expr {$plate_high - 0.3}] [expr {$clkb_top - 0.6}]
+via via3 m3 m4 $neutral_x [expr {$clkb_top - 0.6}]
+along m3 $neutral_x [expr {$clkb_top - 0.6}] $clkb_top
+via via2 m2 m3 $neutral_x $clkb_top
+across m2 $clkb_top 0 $neutral_x
+
 # second nmos row: latch M3 and M4, output inverters, clock inverter
 set second_tie [expr {$first_y - 1.75}]
 set second_y [expr {$first_y - 4.3}]
-device mckn clock_nmos nmos 1 0.13 1 -5.4 [expr {$second_y + 0.5}] bottom
+device mckn clock_nmos nmos 1.5 0.13 1 -5.4 [expr {$second_y + 0.5}] bottom
 device mon1 output_nmos nmos 1 0.13 1 -3.6 [expr {$second_y + 0.5}] bottom
 device mon2 output_nmos nmos 1 0.13 1 3.6 [expr {$second_y + 0.5}] bottom
 device m3 latch_nmos nmos 2 0.13 1 -1.2 [expr {$second_y + 1.0}] bottom

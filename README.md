@@ -89,7 +89,7 @@ bash .ci/run    # installs what the project uses, builds it and runs `make test`
 make sim        # the whole converter at typical, printing its codes
 ```
 
-`make test` runs the pytest suite, the layout rule script, the kit's LVS of the switch and then `signoff run` on each of the three configurations in signoff/, four runs at a time (`make test SIGNOFF_JOBS=8` uses more cores). signoff builds nothing itself: it checks both drawn cells and runs every bench at every corner of the specification. `.ci/run` then prints the CPU minutes of every run and their sum, and the pending list. `signoff sim signoff/rutwake_sar.toml BENCH --corner tt` runs one bench at one corner while designing. `make crossings` and `make mismatch` run the crossing corners and the DC-set mismatch samples outside CI (doc/crossings.md). After a `make test`, `make linearity` runs the model's ramp at each corner with the parameters that its model bench fitted and draws doc/model_inl_dnl.png, and `make datasheet RUN_NAME=...` writes doc/datasheet.md and its curves from the same run folders. `make flow` and `make ctrl-bench` run the controller's flow and bench alone. `make ctrl-bench` runs the controller's self-checking bench, which signoff runs as bench ctrl_bench, and `make linearity` draws the model's DNL and INL into doc/model_inl_dnl.png from the parameters of the last model bench run.
+`make test` runs the pytest suite, the layout rule script, the kit's LVS of the switch and then `signoff run` on each of the three configurations in signoff/, five runs at a time (`make test SIGNOFF_JOBS=2` uses fewer cores). signoff builds nothing itself: it checks both drawn cells and runs every bench at every corner of the specification. `.ci/run` then prints the CPU minutes of every run and their sum, and the pending list. `signoff sim signoff/rutwake_sar.toml BENCH --corner tt` runs one bench at one corner while designing. `make crossings` and `make mismatch` run the crossing corners and five mismatch samples of the DC set, the carries and both memory groups at tt and ss_cold outside CI, and `make carries` the carries in eighth-LSB steps at every corner for the code widths (doc/crossings.md). After a `make test`, `make linearity` runs the model's ramp at each corner with the parameters that its model bench fitted and draws doc/model_inl_dnl.png, and `make datasheet RUN_NAME=...` writes doc/datasheet.md and its curves from the same run folders. `make flow` and `make ctrl-bench` run the controller's flow and bench alone. `make ctrl-bench` runs the controller's self-checking bench, which signoff runs as bench ctrl_bench, and `make linearity` draws the model's DNL and INL into doc/model_inl_dnl.png from the parameters of the last model bench run.
 
 | Folder | Contents |
 |---|---|
