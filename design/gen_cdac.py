@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Types out design/sar_cdac.spice, one cap_cmim instance per unit."""
 
+import math
 import pathlib
 
 BITS = 9
@@ -9,44 +10,86 @@ UNIT_UM = 1.14
 # Units that sample the input on their bottom plate, about the top-plate parasitic
 TRACKING_BITS = (5, 3)
 
-# Pull-down and pull-up widths in um by bit. The MSB pull-down sets the 300 ohm
-# limit at ss_cold (924 ohm um for the kit's lv nmos at 1.08 V and -40 C).
-NMOS_W = {8: 4.0, 7: 2.0, 6: 1.0, 5: 0.5}
-PMOS_W = {8: 4.0, 7: 2.0, 6: 1.0, 5: 0.5}
+# Every bottom plate is held about as firmly on vref as on ground, so that a move or the
+# comparator's kick disturbs both top plates alike in every array state. A pull-down scaled
+# with its bit's load gives about 0.12 ns with its plate at ss_cold. A pull-up sees only
+# vref as |Vgs|, and has 8.7 times the pull-down's resistance at ss_cold, 7.8 at tt and 5.4
+# at ff_hot, so six times the width keeps the kick's differential within about 1 mV in the
+# worst imbalance at every corner.
+LOAD_W = {bit: 4.0 * 2 ** (bit - 8) for bit in range(BITS)}
+PULL_UP_RATIO = 6
 MIN_W = 0.3
 DIFFUSION_UM = 0.34
+INNER_DIFFUSION_UM = 0.38
+
+# In one finger much wider than 4 um the kit's lv pmos loses drive: a single 24 um finger
+# has 1.8 times the resistance of six 4 um fingers at ff_hot and 2.6 times at ss_cold. Wide
+# devices are therefore split into an even number of fingers of at most 4 um, drain inside.
+FINGER_MAX_UM = 4.0
+
+# At 0.55 V, 1.08 V and -40 C both devices of a tracking gate sit near threshold, and a
+# 1 um pair has 181 kohm. The gates give about 1.1 ns with their plates, so a plate still
+# settles within 0.1 LSB in the 18 ns of tracking at twice that resistance.
+TRACK_W = {5: 14.0, 3: 4.0}
+
+
+def fingers(width):
+    if width <= FINGER_MAX_UM:
+        return 1
+    return 2 * math.ceil(width / (2 * FINGER_MAX_UM))
 
 
 def mos(name, drain, gate, source, bulk, model, width, reason, length=0.13):
-    area = width * DIFFUSION_UM
-    perimeter = 2 * (width + DIFFUSION_UM)
-    return (f"X{name} {drain} {gate} {source} {bulk} {model} w={width:g}u l={length:g}u ng=1 "
-            f"as={area:.4g}p ad={area:.4g}p ps={perimeter:.4g}u pd={perimeter:.4g}u $ {reason}")
+    count = fingers(width)
+    finger = width / count
+    if count == 1:
+        source_area = drain_area = width * DIFFUSION_UM
+        source_perimeter = drain_perimeter = 2 * (width + DIFFUSION_UM)
+    else:
+        inner = (count - 2) / 2
+        source_area = finger * (2 * DIFFUSION_UM + inner * INNER_DIFFUSION_UM)
+        drain_area = finger * INNER_DIFFUSION_UM / 2 * count
+        source_perimeter = 2 * (finger * (2 + inner) + 2 * DIFFUSION_UM + inner * INNER_DIFFUSION_UM)
+        drain_perimeter = (finger + INNER_DIFFUSION_UM) * count
+    return (f"X{name} {drain} {gate} {source} {bulk} {model} w={width:g}u l={length:g}u ng={count} "
+            f"as={source_area:.4g}p ad={drain_area:.4g}p ps={source_perimeter:.4g}u pd={drain_perimeter:.4g}u $ {reason}")
 
 
-def reason(bit, width):
-    if bit == 8:
-        return "300 ohm at ss_cold"
-    return "scaled with its load" if width > MIN_W else "minimum that settles its load"
+def pull_down_width(bit):
+    return max(MIN_W, LOAD_W[bit])
+
+
+def pull_up_width(bit):
+    return max(MIN_W, round(PULL_UP_RATIO * LOAD_W[bit], 2))
+
+
+def pull_down_reason(width):
+    return "0.12 ns with its plate at ss_cold" if width > MIN_W else "minimum width"
+
+
+def pull_up_reason(width):
+    return "six times the load-scaled pull-down" if width > MIN_W else "minimum width"
 
 
 def driver(bit):
-    nmos_width = NMOS_W.get(bit, MIN_W)
-    pmos_width = PMOS_W.get(bit, MIN_W)
+    nmos_width = pull_down_width(bit)
+    pmos_width = pull_up_width(bit)
     bottom = f"bot{bit}"
     lines = [f"* bit {bit}, {2 ** bit} units"]
     if bit in TRACKING_BITS:
+        series_width = 2 * pmos_width
+        track_width = TRACK_W[bit]
         lines += [
-            mos(f"MN{bit}", bottom, f"b{bit}", "vss", "vss", "sg13_lv_nmos", nmos_width, reason(bit, nmos_width)),
-            mos(f"MP{bit}", f"mid{bit}", f"b{bit}", "vref", "vdd", "sg13_lv_pmos", pmos_width, reason(bit, pmos_width)),
-            mos(f"MPT{bit}", bottom, "trk", f"mid{bit}", "vdd", "sg13_lv_pmos", pmos_width, "opens the pull-up while tracking"),
-            mos(f"MTN{bit}", bottom, "trk", "vin", "vss", "sg13_lv_nmos", 1.0, "tracks within 0.1 ns"),
-            mos(f"MTP{bit}", bottom, "trkb", "vin", "vdd", "sg13_lv_pmos", 1.0, "tracks within 0.1 ns"),
+            mos(f"MN{bit}", bottom, f"b{bit}", "vss", "vss", "sg13_lv_nmos", nmos_width, pull_down_reason(nmos_width)),
+            mos(f"MP{bit}", f"mid{bit}", f"b{bit}", "vref", "vdd", "sg13_lv_pmos", series_width, "twice the pull-up, in series"),
+            mos(f"MPT{bit}", bottom, "trk", f"mid{bit}", "vdd", "sg13_lv_pmos", series_width, "opens the pull-up while tracking"),
+            mos(f"MTN{bit}", bottom, "trk", "vin", "vss", "sg13_lv_nmos", track_width, "1.1 ns with its plate at ss_cold"),
+            mos(f"MTP{bit}", bottom, "trkb", "vin", "vdd", "sg13_lv_pmos", track_width, "1.1 ns with its plate at ss_cold"),
         ]
     else:
         lines += [
-            mos(f"MN{bit}", bottom, f"b{bit}", "vss", "vss", "sg13_lv_nmos", nmos_width, reason(bit, nmos_width)),
-            mos(f"MP{bit}", bottom, f"b{bit}", "vref", "vdd", "sg13_lv_pmos", pmos_width, reason(bit, pmos_width)),
+            mos(f"MN{bit}", bottom, f"b{bit}", "vss", "vss", "sg13_lv_nmos", nmos_width, pull_down_reason(nmos_width)),
+            mos(f"MP{bit}", bottom, f"b{bit}", "vref", "vdd", "sg13_lv_pmos", pmos_width, pull_up_reason(pmos_width)),
         ]
     lines.append(f"XCB{bit} {bottom} vss cparasitic c={2 + 0.1 * 2 ** bit:.3g}f")
     lines += [f"XC{bit}_{unit} top {bottom} cap_cmim w={UNIT_UM}u l={UNIT_UM}u" for unit in range(2 ** bit)]
@@ -61,12 +104,19 @@ def main():
         "",
         "* tracking delay",
         "* The tracking units must leave vin only after the top-plate switch has opened,",
-        "* so trk follows smp through four slow inverters (about 0.3 ns).",
+        "* so trk follows smp through two slow inverters and two that drive the gates. It",
+        "* falls 0.45 ns after smp at ff_hot and 0.64 ns at ss_cold, after the switch's gate.",
     ]
     chain = ["smp", "d1", "d2", "trkb", "trk"]
+    drivers = {3: (2.4, 1.2, "drives the tracking pmos"), 4: (3.2, 1.6, "drives the tracking nmos and MPT")}
     for stage, (source, sink) in enumerate(zip(chain, chain[1:]), start=1):
-        lines.append(mos(f"MDP{stage}", sink, source, "vdd", "vdd", "sg13_lv_pmos", 0.3, "long for delay", 0.5))
-        lines.append(mos(f"MDN{stage}", sink, source, "vss", "vss", "sg13_lv_nmos", 0.3, "long for delay", 0.5))
+        if stage in drivers:
+            pmos_width, nmos_width, reason = drivers[stage]
+            lines.append(mos(f"MDP{stage}", sink, source, "vdd", "vdd", "sg13_lv_pmos", pmos_width, reason))
+            lines.append(mos(f"MDN{stage}", sink, source, "vss", "vss", "sg13_lv_nmos", nmos_width, reason))
+        else:
+            lines.append(mos(f"MDP{stage}", sink, source, "vdd", "vdd", "sg13_lv_pmos", 0.3, "long for delay", 0.5))
+            lines.append(mos(f"MDN{stage}", sink, source, "vss", "vss", "sg13_lv_nmos", 0.3, "long for delay", 0.5))
     lines += ["", "* top-plate wiring", "XCT top vss cparasitic c=15f"]
     for bit in reversed(range(BITS)):
         lines += [""] + driver(bit)
