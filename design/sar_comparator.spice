@@ -59,6 +59,10 @@ XM8 sn dip vss vss sg13_lv_nmos w=8u l=0.3u ng=4 as=2.12p ad=1.52p ps=14.12u pd=
 * a 5 mV step on one gate moves the input offset by about 0.2 mV at every common mode
 XM3 lp ln sp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM4 ln lp sn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Equalises sp and sn in reset. Both float while dip and din are low, and they kept the last
+* decision's imbalance into the next fire, so bit 8 leaned towards the MSB's decision by about
+* 2.5 mV at tt and ss_cold and skipped codes 767 and 256 once the kick was common-mode.
+XMEQ sp clk sn vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * cross-coupled pull-up, restores the losing side to vdd; small, since it only acts after lp and
 * ln have fallen by |Vtp| and the decision is made
 XM5 lp ln vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -388,6 +388,7 @@ device mp1 precharge pmos 1.5 0.13 1 -2.4 [expr {$pmos_top - 0.75}] top
 device mp2 precharge pmos 1.5 0.13 1 2.4 [expr {$pmos_top - 0.75}] top
 device m5 latch_pmos pmos 1 0.13 1 -1.2 [expr {$pmos_top - 0.5}] top
 device m6 latch_pmos pmos 1 0.13 1 1.2 [expr {$pmos_top - 0.5}] top
+device meq equalise pmos 0.5 0.13 1 0 [expr {$pmos_top - 0.5}] top
 set pmos_tie [expr {$pmos_top - 2.6}]
 
 # The well tie is a ring below the row, so that the channel above it carries
@@ -455,6 +456,19 @@ foreach name {m3 m4} precharge {mp1 mp2} {
     along m3 [inner $precharge] $precharge_drain $own_y
     via via2 m2 m3 [inner $precharge] $own_y
 }
+
+# MEQ between the latch's sources, which come down on Metal3 beside M3 and M4
+# and reach it under the drains of M5 and M6
+set equalise_y [expr {$pmos_top - 0.9}]
+foreach index {0 1} name {m3 m4} {
+    set x [column meq $index]
+    via via1 m1 m2 $x [expr {$pmos_top - 0.5}]
+    along m2 $x [expr {$pmos_top - 0.5}] $equalise_y
+    via via2 m2 m3 $x $equalise_y
+    across m3 $equalise_y $x [outer $name]
+    along m3 [outer $name] $equalise_y [expr {$second_y + 1.55}]
+}
+tap_down 0 [gate_contact meq] $clk_y
 
 # clkb on the left edge, away from dip and din
 set clkb_nmos [expr {$second_y + 0.5}]

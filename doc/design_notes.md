@@ -145,6 +145,32 @@ The peak is the bank charging through the header just after the release; the ben
 
 **The DC set could not see a missing code.** The DC set sits 59 LSB or more from every major carry, so the converter skipped codes at ff_hot and remembered its last sample at ss_cold while every row passed (findings V1, V4, X1, X2). adc_carry converts staircases across the 256, 512 and 768 carries, each placed around the carry of the model fitted at that corner, two staircases near ±0.72 V that give the line the carries are judged against, and a memory group of four levels near +0.31 V, each converted after −0.72 V, after +0.72 V and in a slow rising sequence. The transition inputs of adc_dc, which sat 12 LSB from their carries at ideal-gain positions (finding V4), are gone with their row transition_error. We ran adc_carry first on the committed design, with `signoff sim signoff/rutwake_sar.toml adc_carry --corner ff_hot,ss_cold`. At ff_hot the 256 staircase read 255 at none of its levels and the 768 staircase never reached 768 (767 read at eleven levels), so carry_width read 0. At ss_cold the memory group read 699 699 699 700 after −0.72 V, 703 at all four levels after +0.72 V and 700 700 701 701 in the slow sequence, a memory of −0.75 and +2.50 LSB, and the carries were 0.40 LSB off the line. The ss_cold run also failed outright: its first conversion after the wake count read 71 where the next three levels of the −0.72 V staircase read 70, so that staircase held no rising transition. The bench now converts one lead-in level before the first staircase and judges it nowhere, and its line staircases have eight levels 0.35 mV apart, as in adc_dc.
 
+**Plates on vref followed the kick and the moves.** This was findings V1 and X1. A pull-up sees only vref as its |Vgs| and has 8.7, 7.8 and 5.4 times the resistance of an NMOS of the same width at ss_cold, tt and ff_hot, so with pull-ups as wide as the pull-downs a plate on vref rose about three times as far as one on ground at each fire, and the side with more plates on vref jumped further. At ff_hot the differential at bit 8's fire of the 768 carry went from +7.7 to −2.7 mV and the comparator decided 0. Every pull-up is now six times its bit's load-scaled pull-down (24, 12, 6, 3 and 1.5 um for bits 8 to 4), and wide devices are split into fingers of at most 4 um, because a single 24 um finger of the kit's lv PMOS had 1.8 times the resistance of six 4 um fingers at ff_hot and 2.6 times at ss_cold. These figures come from block decks and copies of the adc_dc deck with their levels replaced, at the corner named, on the committed comparator. Tried on the way:
+
+| Change | Result |
+|---|---|
+| Pull-ups six times as wide in one finger | the plates on vref still rose further, through the finger's own resistance |
+| Ratio 8 and 10 in one finger | the late fire's kick grew to −1.25 and −1.5 mV at ff_hot |
+| Pull-downs doubled as well | the kick went to −2.9 mV at ff_hot, the ground side now held harder |
+| Fingered ratio 5 | kick nulled at ff_hot, −1.1 mV left at ss_cold |
+| Fingered ratio 7 | nulled at tt and ss_cold, +0.85 mV left at ff_hot |
+
+Ratio 6 leaves the kick within about 1 mV at 0.1 to 0.3 ns after the fire at every corner in a block deck of both arrays and the extracted comparator in the worst imbalance, where a fire between equal arrays gives +0.15 mV. In the converter at ff_hot topp and topn now rise 8.3 and 7.9 mV at bit 8's fire, against 13.3 and 23.8 mV before, and a 0.25 LSB staircase read 766, 767 at four levels, 768 at four, 769 at four and 770 at four, where 768 and 769 had been skipped. The drivers' gates load the b ports with 84.1 fF a side, against 31.6 fF, which costs 1.2 uW at 10 MS/s, and the tracking drive another 2.2 uW, 2.3 uW more than before in all. `signoff sim signoff/rutwake_sar.toml droop --corner tt` gave 0.516 mV with these drivers, against 0.470 mV.
+
+**The tracking units sampled too slowly when cold.** This was finding X2. At 0.55 V, 1.08 V and −40 C both 1 um devices of a tracking gate sit near threshold, 181 kohm for the pair, so bit 5's plate settled with a time constant near 12 ns, and the top plate's jump at the start of sampling dragged it through its 32 units. The tracking bench (benches/tracking.sp), which holds sar_core through the converter's frames with a full-scale step before each sample near ±0.31 V, read 21.7 LSB at ss_cold on the committed design (0.001 and 0.002 LSB at tt and ff_hot). Bit 5's gate is now 14 um a device in four fingers and bit 3's 4 um, about 1.1 ns with their plates at ss_cold, and the two inverters that drive trk and trkb are 0.13 um long and wider. The series pull-ups MP and MPT of the tracking bits are twice their bit's pull-up, and bit 5's plate is back on vref (0.797 V) 3.1 ns after smp falls, where it was at 0.665 V before. With 8 um and 2 um gates bit 3's plate stayed 0.156 LSB from its input at ss_cold. trk falls 0.45 to 0.64 ns after smp, when the switch's gate is already at 0 V, and a release 6 ns later left the top plate within 0.02 mV of the same value. A copy of the adc_dc deck at ss_cold with the memory group's levels read 702, 702, 703 and 703 after −0.72 V, after +0.72 V and in the slow sequence alike, where it read 699 699 699 700, 703 at all four and 700 700 701 701 before.
+
+**The comparator's tail floated in reset.** With its gate at clkb the tail device MT1 is off in reset, and the tail leaked down towards the inputs by an amount that depended on temperature and on how long the comparator had rested (0.507 V at 27 C and 0.431 V at 125 C at tt), so the first fire after a rest left both plates 1 to 3 mV higher than the next (finding V5). MT2 now holds the tail at vss in reset, and the pair, whose gates then sit at or above its source, is off and draws nothing. A tail swinging from 0 V kicked harder (5.0 to 6.7 mV of common mode on two 1.15 pF plates with the 20 um pair), so the pair went from 20 um to 14 um and two 4.6 fF capacitors from the inputs to clkb take back the charge that the rising tail couples through the pair, since clkb falls as the tail rises. On the comparator alone between two ideal 1.15 pF plates the common-mode kick over the integration window fell from 4.2 to 5.2 mV to within 0.36 mV at every corner and at 0 and 0.3 V common mode, and the plates now end a fire and reset within 0.2 mV of where they started. The kick's growth with heat that finding X1 left open was not in the kick: on the committed design the common-mode kick on the arrays was 9.06 mV at 27 C and 9.00 mV at 125 C at tt, and the differential kick and the threshold shift did not grow with temperature either. Tried on the way, on the schematic:
+
+| Change | Result |
+|---|---|
+| MT2 alone with the 20 um pair | common-mode kick up to 5.0 to 6.7 mV, the tail now swinging from 0 V |
+| Neutralising capacitors with the 20 um pair | 6 fF needed, input capacitance 27 fF while evaluating, over 25 fF |
+| Pair at 12 um | noise 0.49 mV at tt |
+| MT1 at 1.8 um | capture 2.44 ns at ss_cold, offset step sigma 0.79 mV |
+| Neutralising capacitors driven from the tail through a clocked NMOS | threshold shift 0.12 LSB at tt, and weak at 0 V common mode, not drawn |
+
+**The latch's sources kept the last decision.** With the kick common-mode the carries at tt and ss_cold were still wrong, 768 at least 2.75 LSB wide at tt and 767 and 256 skipped at ss_cold: bit 8 decided 1 at residues down to −2.7 mV at tt and −3.2 mV at ss_cold, and at the 256 carry 0 up to +2.0 to +2.4 mV, while the later decisions sat at +0.2 to +0.6 mV. sp and sn float in reset, because M7 and M8 are off while dip and din are low, and they kept the previous decision's imbalance (at tt 0.844 and 0.951 V before bit 8's fire after an MSB of P, both 0.903 V before the MSB's fire). The old design's kick, an offset near +4.4 mV at tt, had hidden most of this lean, so tt and ss_cold had looked only 0.4 LSB off. MEQ, a 0.5 um PMOS from sp to sn gated by clk, now equalises them in reset. In a copy with it, bit 8's threshold came to 0 to +0.35 mV, and the 768 staircases at tt and ss_cold read 767, 768 and 769 at four, five and four levels.
+
 ## Comparator
 
 **Second stage fires at an NMOS threshold.** This was finding T1. The first design's latch (PMOS M7 and M8 gated by din and dip, NMOS tail) regenerated only when dip and din approached vdd - |Vtp|. At 0 V common mode the pair's source sits near 0.64 V, so the drains had to climb past the pair's saturation limit (about its gate plus |Vtp|), the pre-amplifier gain collapsed before the latch decided, and every mismatch after the pair reached the input about three times larger: offset sigma 2.75 mV at 0.4 V and 5.17 mV at 0 V, signed step 0.4 V minus 0 V with a sigma of 2.83 mV, and capture_ns 3.24 ns at ss_cold and 0.45 V. Three attempts on the first design's latch pair M3 and M4 (6 um and 3 um by 1 um) cut the spread row only from 1.76 mV to 1.45 mV and pushed capture_ns past 3.3 ns. The second stage is now StrongARM-like: lp and ln are precharged to vdd in reset by MP1 and MP2, the cross-coupled NMOS M3 and M4 sit on NMOS inputs M7 (gate din) and M8 (gate dip), and PMOS M5 and M6 restore the losing side. Nothing conducts until dip and din pass about an NMOS threshold, where the pair is still saturated at 0 V common mode, and after the decision no current flows. MT2 is gone. A 5 mV step in series with one gate at a time (nominal models, tt) moves the input offset by 4.92 mV for M1 at every common mode, by 1.33 mV at 0 V and 1.02 mV at 0.4 V for M7, by about 0.2 mV for M3 and by nothing measurable for M5: the pre-amplifier gain seen by the second stage is about 4 at 0 V and 5 at 0.4 V, so the threshold difference of M7 and M8 sets the step. They were therefore made 2.4 um2 each (8 um by 0.3 um).
