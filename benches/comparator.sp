@@ -50,11 +50,14 @@ xload_p drive_p vss cparasitic c=30f $ MSB driver gates and wire
 xload_n drive_n vss cparasitic c=30f
 .ends decision_slot
 
-* inputs at vcm +-0.5 mV, opposite signs
-vplus_p plus_p 0 {vcm+vdiff/2}
-vplus_n plus_n 0 {vcm-vdiff/2}
-vminus_p minus_p 0 {vcm-vdiff/2}
-vminus_n minus_n 0 {vcm+vdiff/2}
+* inputs vdiff either side of voffset, opposite signs
+* The model's fit centres them on the comparator's measured offset, so that a small input
+* decides the way it is meant to; the sign-off's rows take them about 0 V.
+.param voffset=0
+vplus_p plus_p 0 {vcm+(voffset+vdiff)/2}
+vplus_n plus_n 0 {vcm-(voffset+vdiff)/2}
+vminus_p minus_p 0 {vcm+(voffset-vdiff)/2}
+vminus_n minus_n 0 {vcm-(voffset-vdiff)/2}
 xplus plus_p plus_n clock_source sample active clear outp_plus outn_plus drive_p_plus drive_n_plus vdd vss decision_slot
 xminus minus_p minus_n clock_source sample active clear outp_minus outn_minus drive_p_minus drive_n_minus vdd vss decision_slot
 

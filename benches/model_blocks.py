@@ -26,6 +26,7 @@ UNITS = 512
 UNIT_SIDE_UM = 1.14
 COMMON_MODES = (0.0, 0.1, 0.2, 0.3, 0.4)
 RON_LEVELS_MV = (0, 100, 200, 300, 400, 500, 600, 700, 800)
+DELAY_INPUTS_MV = (0.3, 1)
 
 # The kit's cap_cmim mismatch is agauss 1 % over the square root of the area in um^2.
 CAP_SIGMA = 0.01 / UNIT_SIDE_UM
@@ -250,19 +251,6 @@ echo "kick_residue_mv = $&residue"
 
 def comparator_parameters(folder, header, netlist, noise):
     parameters = {}
-    delays = {}
-    for vcm in (0.0, 0.4):
-        corner_header = header_at(folder, header, vcm)
-        for vdiff in ("1m", "0.1m"):
-            name = f"delay_{round(vcm * 1000)}mv_{vdiff.replace('.', '')}"
-            run_folder = deck(folder, name, "comparator.sp", corner_header, netlist, [(".param vdiff=1m", f".param vdiff={vdiff}")])
-            delays[vcm, vdiff] = max(one(figures(simulate(run_folder)), "delay_ns", name))
-
-    # the slower common mode sets both
-    slow = max((0.0, 0.4), key=lambda vcm: delays[vcm, "1m"])
-    parameters["delay_ns_1mv"] = delays[slow, "1m"]
-    parameters["delay_tau_ns"] = (delays[slow, "0.1m"] - delays[slow, "1m"]) / math.log(10)
-
     run_folder = deck(folder, "offset", "comparator_offset.sp", header, netlist)
     log = simulate(run_folder)
     sweep = re.search(r"common mode \(mV\): ([^\"\n]*)", log)
@@ -271,6 +259,23 @@ def comparator_parameters(folder, header, netlist, noise):
         raise SimulationError("the offset run printed no offset for every common mode")
     for index, offset in enumerate(offsets):
         parameters[f"offset_mv_{index}"] = offset
+
+    # The drawn comparator's own offset reaches 0.9 mV, so the small input of the delay runs
+    # is 0.3 mV either side of the offset found at that common mode, whose search grid is 0.16 mV.
+    delays = {}
+    for vcm, offset in ((0.0, offsets[0]), (0.4, offsets[-1])):
+        corner_header = header_at(folder, header, vcm)
+        for vdiff in DELAY_INPUTS_MV:
+            name = f"delay_{round(vcm * 1000)}mv_{str(vdiff).replace('.', '')}"
+            replace = [(".param vdiff=1m", f".param vdiff={vdiff}m"), (".param voffset=0", f".param voffset={offset}m")]
+            run_folder = deck(folder, name, "comparator.sp", corner_header, netlist, replace)
+            delays[vcm, vdiff] = max(one(figures(simulate(run_folder)), "delay_ns", name))
+
+    # the slower common mode sets both
+    small, large = DELAY_INPUTS_MV
+    slow = max((0.0, 0.4), key=lambda vcm: delays[vcm, large])
+    parameters["delay_ns_1mv"] = delays[slow, large]
+    parameters["delay_tau_ns"] = (delays[slow, small] - delays[slow, large]) / math.log(large / small)
 
     for index, vcm in enumerate(COMMON_MODES):
         if not noise:

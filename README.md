@@ -71,7 +71,7 @@ The comparator and the bootstrapped switch are drawn by short Magic scripts, lay
 
 | Cell | Size | Wiring found by Magic | Arrangement |
 |---|---|---|---|
-| sar_comparator | 14.06 × 31.86 µm | 48.6 fF | input pair as a common-centroid quad, ABBA over BAAB with a dummy at each row end, second stage mirrored about the same axis, dip and din side by side on Metal3 with no clock line beside them |
+| sar_comparator | 16.76 × 31.86 µm | 55.0 fF | input pair as a common-centroid quad, ABBA over BAAB with a dummy at each row end, second stage mirrored about the same axis, dip and din side by side on Metal3 with no clock line beside them, the tail's reset device left of the well and the two neutralising capacitors right of it |
 | sar_bootstrap | 61.78 × 17.95 µm | 77.3 fF | one row of devices, the boosted NMOS devices in the kit's isolated p-well, the 296 fF capacitor at the end, vin and vout apart with a vdd shield over the one-finger switch |
 
 ![comparator](doc/sar_comparator_layout.png) ![switch](doc/sar_bootstrap_layout.png)

@@ -63,7 +63,7 @@ vref after a 2 µs sleep that starts with the bank at vdd, from the release of p
 
 ![Comparator](sar_comparator_layout.png) ![Switch](sar_bootstrap_layout.png)
 
-The comparator (14.06 × 31.86 µm) and the bootstrapped switch (61.78 × 17.95 µm) as drawn by layout/sar_comparator.tcl and layout/sar_bootstrap.tcl.
+The comparator (16.76 × 31.86 µm) and the bootstrapped switch (61.78 × 17.95 µm) as drawn by layout/sar_comparator.tcl and layout/sar_bootstrap.tcl.
 
 ![Controller](controller_flow.png)
 

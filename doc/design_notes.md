@@ -171,6 +171,8 @@ Ratio 6 leaves the kick within about 1 mV at 0.1 to 0.3 ns after the fire at eve
 
 **The latch's sources kept the last decision.** With the kick common-mode the carries at tt and ss_cold were still wrong, 768 at least 2.75 LSB wide at tt and 767 and 256 skipped at ss_cold: bit 8 decided 1 at residues down to −2.7 mV at tt and −3.2 mV at ss_cold, and at the 256 carry 0 up to +2.0 to +2.4 mV, while the later decisions sat at +0.2 to +0.6 mV. sp and sn float in reset, because M7 and M8 are off while dip and din are low, and they kept the previous decision's imbalance (at tt 0.844 and 0.951 V before bit 8's fire after an MSB of P, both 0.903 V before the MSB's fire). The old design's kick, an offset near +4.4 mV at tt, had hidden most of this lean, so tt and ss_cold had looked only 0.4 LSB off. MEQ, a 0.5 um PMOS from sp to sn gated by clk, now equalises them in reset. In a copy with it, bit 8's threshold came to 0 to +0.35 mV, and the 768 staircases at tt and ss_cold read 767, 768 and 769 at four, five and four levels.
 
+**The model's fit stopped at the new comparator's offset.** The first adc_dc and adc_carry runs with the redesigned comparator stopped in their block runs: the delay run at 0.1 mV and 0 V common mode never decided for the minus input, because the drawn cell now has an offset of its own, −0.86 mV at 0 V and −0.70 mV at 0.4 V at ff_hot, −0.23 mV at ss_cold and −0.39 mV at tt (`signoff sim signoff/rutwake_sar.toml comparator_offset --samples 0`, extracted). The two-point fit removes such an offset, and the cmp_delay row, which takes ±1 mV about 0 V, still held. The fit now runs the offset first and takes the delays 0.3 mV and 1 mV either side of the offset found at each common mode, through a voffset parameter of the comparator bench that the sign-off leaves at 0; 0.3 mV keeps clear of the offset search's 0.16 mV grid.
+
 ## Comparator
 
 **Second stage fires at an NMOS threshold.** This was finding T1. The first design's latch (PMOS M7 and M8 gated by din and dip, NMOS tail) regenerated only when dip and din approached vdd - |Vtp|. At 0 V common mode the pair's source sits near 0.64 V, so the drains had to climb past the pair's saturation limit (about its gate plus |Vtp|), the pre-amplifier gain collapsed before the latch decided, and every mismatch after the pair reached the input about three times larger: offset sigma 2.75 mV at 0.4 V and 5.17 mV at 0 V, signed step 0.4 V minus 0 V with a sigma of 2.83 mV, and capture_ns 3.24 ns at ss_cold and 0.45 V. Three attempts on the first design's latch pair M3 and M4 (6 um and 3 um by 1 um) cut the spread row only from 1.76 mV to 1.45 mV and pushed capture_ns past 3.3 ns. The second stage is now StrongARM-like: lp and ln are precharged to vdd in reset by MP1 and MP2, the cross-coupled NMOS M3 and M4 sit on NMOS inputs M7 (gate din) and M8 (gate dip), and PMOS M5 and M6 restore the losing side. Nothing conducts until dip and din pass about an NMOS threshold, where the pair is still saturated at 0 V common mode, and after the decision no current flows. MT2 is gone. A 5 mV step in series with one gate at a time (nominal models, tt) moves the input offset by 4.92 mV for M1 at every common mode, by 1.33 mV at 0 V and 1.02 mV at 0.4 V for M7, by about 0.2 mV for M3 and by nothing measurable for M5: the pre-amplifier gain seen by the second stage is about 4 at 0 V and 5 at 0.4 V, so the threshold difference of M7 and M8 sets the step. They were therefore made 2.4 um2 each (8 um by 0.3 um).
@@ -198,7 +200,7 @@ The committed design's offset sigma is 2.47, 2.40, 2.36, 2.31 and 2.23 mV at 0, 
 
 ## Comparator layout
 
-layout/sar_comparator.tcl draws the comparator in Magic with the kit's generators, and `make layout` writes build/layout/sar_comparator.gds. The cell is 14.06 um wide and 31.86 um tall (447.95 um2), and every pair is mirrored about one vertical axis. From the top down it holds the following.
+layout/sar_comparator.tcl draws the comparator in Magic with the kit's generators, and `make layout` writes build/layout/sar_comparator.gds. The cell is 16.76 um wide and 31.86 um tall (533.97 um2 in `signoff run signoff/sar_comparator.toml`), and every pair is mirrored about one vertical axis. From the top down it holds the following. The table describes the first drawing; since then the quad's fingers are 3.5 um, MT2 sits outside the well left of MT1 with its vss brought down on Metal3, the two neutralising capacitors share a Metal5 plate on clkb right of the well with their top plates dropping to the input tracks, and MEQ sits on the axis of the pmos row, reached by sp and sn on Metal3 beside M3 and M4.
 
 | Region | Contents |
 |---|---|
