@@ -12,7 +12,7 @@ rutwake-sar is a 10-bit, 10 MS/s differential SAR ADC hard macro on IHP SG13G2, 
  pd ─► [sar_power] ─ vctrl, held reset, output clamps ─► [sar_ctrl]
 ```
 
-Every analog block is a hand-written SPICE subcircuit under design/, one block a file, with the reason for each size beside the device. sar_cdac is typed out by design/gen_cdac.py, one cap_cmim instance per unit. The controller is synthesisable SystemVerilog in rtl/sar_ctrl.sv, which `make` turns into a SPICE netlist of kit standard cells and into an Icarus image for co-simulation. In power-down sar_power switches the controller's supply off through a PMOS header, clamps every controller output to vss and, when pd falls, holds the controller's reset until its supply has settled. The controller goes through the kit's OpenROAD flow (flow/, doc/controller_flow.md), and a real-number model of the whole converter in SystemVerilog (model/, doc/model.md) gives the SNDR and the controller's self-checking bench. doc/datasheet.md collects the results.
+Every analog block is a hand-written SPICE subcircuit under design/, one block a file, with the reason for each size beside the device. sar_cdac is typed out by design/gen_cdac.py, one cap_cmim instance per unit, and holds every bottom plate about as firmly on vref as on ground, with pull-ups six times their load-scaled pull-downs, so that the comparator's kick stays common-mode in every array state. The comparator holds its tail at vss in reset, takes back the tail's kick through two small capacitors to clkb, and equalises its latch's sources in reset, so that no decision remembers the one before. The controller is synthesisable SystemVerilog in rtl/sar_ctrl.sv, which `make` turns into a SPICE netlist of kit standard cells and into an Icarus image for co-simulation. In power-down sar_power switches the controller's supply off through a PMOS header, clamps every controller output to vss and, when pd falls, holds the controller's reset until its supply has settled. The controller goes through the kit's OpenROAD flow (flow/, doc/controller_flow.md), and a real-number model of the whole converter in SystemVerilog (model/, doc/model.md) gives the SNDR and the controller's self-checking bench. doc/datasheet.md collects the results.
 
 ## Ports
 

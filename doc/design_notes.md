@@ -173,6 +173,16 @@ Ratio 6 leaves the kick within about 1 mV at 0.1 to 0.3 ns after the fire at eve
 
 **The model's fit stopped at the new comparator's offset.** The first adc_dc and adc_carry runs with the redesigned comparator stopped in their block runs: the delay run at 0.1 mV and 0 V common mode never decided for the minus input, because the drawn cell now has an offset of its own, −0.86 mV at 0 V and −0.70 mV at 0.4 V at ff_hot, −0.23 mV at ss_cold and −0.39 mV at tt (`signoff sim signoff/rutwake_sar.toml comparator_offset --samples 0`, extracted). The two-point fit removes such an offset, and the cmp_delay row, which takes ±1 mV about 0 V, still held. The fit now runs the offset first and takes the delays 0.3 mV and 1 mV either side of the offset found at each common mode, through a voffset parameter of the comparator bench that the sign-off leaves at 0; 0.3 mV keeps clear of the offset search's 0.16 mV grid.
 
+**The carries and the memory with the new drivers and comparator.** With the resized drivers, the wider tracking gates and the comparator with its tail held, its kick neutralised and its latch's sources equalised, `signoff sim signoff/rutwake_sar.toml adc_carry --corner tt,ss_cold,ff_hot` read the codes below, each staircase from its lowest level, and met every row. The kick bench gave 0.172, 0.136 and 0.183 LSB of differential kick over integration windows of 0.41, 0.80 and 0.24 ns at tt, ss_cold and ff_hot, with bit 8's threshold 0.03, 0.05 and 0.05 LSB from the last decision's, and the tracking bench 0.000004, 0.0087 and 0.0002 LSB. adc_dc at ss_cold read 66, 193, 321, 448, 575, 703, 830 and 958 (code_error_lsb 0.741, against 1.706 before), the model 67, 194, 321, 448, 575, 702, 829 and 956 (mad_lsb 0.750), and smp_delay_ns 0.156.
+
+| Corner | 256 staircase | 512 staircase | 768 staircase | carry_width_lsb | carry_error_lsb | Memory group, after −0.72 V, after +0.72 V, slow | memory_lsb |
+|---|---|---|---|---|---|---|---|
+| tt | 254 255×4 256×4 257×4 | 511×2 512×2 513×2 514 | 767×3 768×4 769×4 770×2 | 1.00 | 0.168 | 703 703 704 704, 703 703 704 704, 703 703 704 704 | 0.000 |
+| ss_cold | 254×4 255×5 256×3 257 | 510 511×2 512×2 513×2 | 767 768×5 769×4 770×3 | 0.75 | 0.270 | the same | 0.000 |
+| ff_hot | 255×2 256×3 257×4 258×4 | 511 512×2 513×2 514×2 | 767×2 768×4 769×4 770×3 | 0.75 | 0.181 | the same | 0.000 |
+
+The model's carries sat 0.6 to 2.2 mV from the transistors' (768 at 414.75 mV in the model and 412.60 mV on transistors at ss_cold), so the ss_cold 768 staircase read its code below at one level only. A staircase that misses its code below reads 0 and fails, so a model further off would fail the row rather than pass it; the model that settles and kicks as the transistors do is the next step.
+
 ## Comparator
 
 **Second stage fires at an NMOS threshold.** This was finding T1. The first design's latch (PMOS M7 and M8 gated by din and dip, NMOS tail) regenerated only when dip and din approached vdd - |Vtp|. At 0 V common mode the pair's source sits near 0.64 V, so the drains had to climb past the pair's saturation limit (about its gate plus |Vtp|), the pre-amplifier gain collapsed before the latch decided, and every mismatch after the pair reached the input about three times larger: offset sigma 2.75 mV at 0.4 V and 5.17 mV at 0 V, signed step 0.4 V minus 0 V with a sigma of 2.83 mV, and capture_ns 3.24 ns at ss_cold and 0.45 V. Three attempts on the first design's latch pair M3 and M4 (6 um and 3 um by 1 um) cut the spread row only from 1.76 mV to 1.45 mV and pushed capture_ns past 3.3 ns. The second stage is now StrongARM-like: lp and ln are precharged to vdd in reset by MP1 and MP2, the cross-coupled NMOS M3 and M4 sit on NMOS inputs M7 (gate din) and M8 (gate dip), and PMOS M5 and M6 restore the losing side. Nothing conducts until dip and din pass about an NMOS threshold, where the pair is still saturated at 0 V common mode, and after the decision no current flows. MT2 is gone. A 5 mV step in series with one gate at a time (nominal models, tt) moves the input offset by 4.92 mV for M1 at every common mode, by 1.33 mV at 0 V and 1.02 mV at 0.4 V for M7, by about 0.2 mV for M3 and by nothing measurable for M5: the pre-amplifier gain seen by the second stage is about 4 at 0 V and 5 at 0.4 V, so the threshold difference of M7 and M8 sets the step. They were therefore made 2.4 um2 each (8 um by 0.3 um).

@@ -56,6 +56,10 @@ From Python, `measure.model_run.run_model(parameters, mode, work, inputs=None, t
 
 With tests/cases/model_params_typical.txt (Ron 800 Ω flat, 30 fF parasitic, no offset, 0.35 mV noise), the model converts -0.72, 0 and +0.72 V to 74, 511 and 949, gives 58.1 dB at bin 503, and its ramp gives DNL within ±0.40 LSB and INL from -0.33 to +0.52 LSB (doc/model_inl_dnl.png, `make linearity` before any model bench run).
 
+## Fitting and judging it
+
+benches/model_blocks.py runs the block decks at the sign-off's corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the drawn comparator and switch are simulated extracted, and fits the parameters above. Three command benches use it, since benches share no results. The model bench fits every parameter and converts the sine for sndr. adc_dc fits them without the comparator's noise runs, converts the DC set with the model, with no noise and no capacitor mismatch as on the transistors, and converts the same inputs on transistors in the same run for mad_lsb (row model_agreement). adc_carry fits them in the same way and searches the model's transitions into codes 256, 512 and 768 and near ±0.72 V in 0.1 mV and 0.05 mV steps, and places its transistor staircases around them. The comparator's delays are taken 0.3 mV and 1 mV either side of the offset that the fit's own offset run found at 0 V and at 0.4 V common mode.
+
 ## Controller bench
 
 rtl/tb/sar_ctrl_tb.sv runs sar_adc_model with the typical parameters and checks every frame against its own event log: smp from the falling edge in cycle 15 to the falling edge in cycle 2, one comparator fire at the rising edge of cycles 3 to 12 or at the falling edge after a timeout, cmp_clk falling with each decision, each plate moving once and on one side from its decision on, the plates back on vref from cycle 14, and dout and a one-period dvalid at the rising edge of cycle 14 with the bits the comparator gave. It forces each decision in turn and all ten at once, puts one decision 10 ps before, at and 10 ps after its timeout edge, and takes pd high for 300 ns at cycle 7, for 2 ns at cycle 9 and for 3 ns at cycle 4. Around each power-down it checks the clamps, that the controller's state is unknown without supply, the 25 ns reset hold, two gated clock edges to en and 240 to ready, a forced code and a free code against the one before. Every output bit is sampled at each clock edge after the first release; unknown_outputs counts the bits that were ever unknown. rtl/tb/run_ctrl_bench.sh first checks that the synthesized netlist has the RTL's ports and its ten bit latches.
