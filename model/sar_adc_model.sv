@@ -277,7 +277,7 @@ module sar_analog_model (
         plate_p = held_plate(top_p, vinp, hold_input_p);
         plate_n = held_plate(top_n, vinn, hold_input_n);
         common_mode = (plate_p + plate_n) / 2;
-        vd = plate_p - plate_n + 1.0e-3 * table_lookup(common_mode, 0.1, COMMON_MODE_POINTS, 1)
+        vd = plate_p - plate_n - 1.0e-3 * table_lookup(common_mode, 0.1, COMMON_MODE_POINTS, 1)
            + 1.0e-3 * table_lookup(common_mode, 0.1, COMMON_MODE_POINTS, 2) * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
 
         // The fire kicks both plates, and more on the side with more bottom plates still on vref.

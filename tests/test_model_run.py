@@ -26,6 +26,17 @@ def test_kick_against_the_pulled_side_compresses_the_codes(tmp_path):
     assert kicked[1] < plain[1]
 
 
+def test_offset_is_the_input_at_which_the_decision_turns(tmp_path):
+    # The comparator bench's offset is the input above which outp wins, so a -5 mV offset
+    # puts the 511/512 transition at -5 mV and reads about 3 codes high at 0 V.
+    plain, offset_low, offset_high = (
+        run_model(dict(TYPICAL, kick_mv_per_unit=0.0, **{f"offset_mv_{point}": offset for point in range(5)}), "dc", tmp_path / name, inputs=[0.0])[0]
+        for name, offset in (("plain", 0.0), ("low", -5.0), ("high", 5.0))
+    )
+    assert offset_low - plain == pytest.approx(3, abs=1)
+    assert plain - offset_high == pytest.approx(3, abs=1)
+
+
 def test_larger_parasitic_raises_the_gain(tmp_path):
     parameters = dict(TYPICAL, parasitic_ff=TYPICAL["parasitic_ff"] + 2.13 * 20)
     high = run_model(parameters, "dc", tmp_path, inputs=[0.72])[0]

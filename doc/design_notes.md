@@ -183,6 +183,8 @@ Ratio 6 leaves the kick within about 1 mV at 0.1 to 0.3 ns after the fire at eve
 
 The model's carries sat 0.6 to 2.2 mV from the transistors' (768 at 414.75 mV in the model and 412.60 mV on transistors at ss_cold), so the ss_cold 768 staircase read its code below at one level only. A staircase that misses its code below reads 0 and fails, so a model further off would fail the row rather than pass it; the model that settles and kicks as the transistors do is the next step.
 
+**The model put the comparator's offset on the wrong side.** The clean-clone CI run of commit f6d3056 gave model_agreement 1.125 LSB at ff_hot, over the 1 LSB row, with every model code of the DC set one below the transistors' (0.875 at tt). The comparator bench gives the offset as the input above which outp wins, −0.70 mV at 0.4 V at ff_hot for the drawn comparator, but the model added it to the plates' difference, which put its 511/512 transition at +0.75 mV where the transistors' adc_carry staircase found it at −1.20 mV. The first comparator's offset was near zero, so the sign had not shown. The model now subtracts the offset, and tests/test_model_run.py checks that a −5 mV offset reads about 3 codes high at 0 V, which the old sign failed. With the parameters that run fitted, the model alone then read the DC set within 0.125, 0.750 and 0.125 LSB of that run's transistor codes at tt, ss_cold and ff_hot.
+
 ## Comparator
 
 **Second stage fires at an NMOS threshold.** This was finding T1. The first design's latch (PMOS M7 and M8 gated by din and dip, NMOS tail) regenerated only when dip and din approached vdd - |Vtp|. At 0 V common mode the pair's source sits near 0.64 V, so the drains had to climb past the pair's saturation limit (about its gate plus |Vtp|), the pre-amplifier gain collapsed before the latch decided, and every mismatch after the pair reached the input about three times larger: offset sigma 2.75 mV at 0.4 V and 5.17 mV at 0 V, signed step 0.4 V minus 0 V with a sigma of 2.83 mV, and capture_ns 3.24 ns at ss_cold and 0.45 V. Three attempts on the first design's latch pair M3 and M4 (6 um and 3 um by 1 um) cut the spread row only from 1.76 mV to 1.45 mV and pushed capture_ns past 3.3 ns. The second stage is now StrongARM-like: lp and ln are precharged to vdd in reset by MP1 and MP2, the cross-coupled NMOS M3 and M4 sit on NMOS inputs M7 (gate din) and M8 (gate dip), and PMOS M5 and M6 restore the losing side. Nothing conducts until dip and din pass about an NMOS threshold, where the pair is still saturated at 0 V common mode, and after the decision no current flows. MT2 is gone. A 5 mV step in series with one gate at a time (nominal models, tt) moves the input offset by 4.92 mV for M1 at every common mode, by 1.33 mV at 0 V and 1.02 mV at 0.4 V for M7, by about 0.2 mV for M3 and by nothing measurable for M5: the pre-amplifier gain seen by the second stage is about 4 at 0 V and 5 at 0.4 V, so the threshold difference of M7 and M8 sets the step. They were therefore made 2.4 um2 each (8 um by 0.3 um).

@@ -13,7 +13,7 @@ The model in model/sar_adc_model.sv is the converter in Icarus: rtl/sar_ctrl.sv 
 
 Each side has 512 unit capacitors, 256 to 1 for bits 8 to 0 and a dummy on vref, each drawn once from a normal distribution of relative sigma cap_sigma, P side first, MSB first, from cap_seed. The top-plate parasitic adds to each side's total. While smp is high the top plate follows its input through Ron at the input's voltage against the side's total, solved exactly between input changes, and the 40 units of bits 5 and 3 have their bottom plates on the input. At the falling edge of smp the plate is held and those units step to vref. Each bottom plate that then falls from vref to ground moves its top plate by its capacitance over the side's total times vref. The charge that a move draws from vref, over ref_cap_pf, droops vref, and every bottom plate still on vref follows the droop; vref recovers when sampling starts. A held plate drifts by leak_v_per_ns towards its input and moves by feedthrough times the input's change since the hold.
 
-The comparator samples both plates 1 ps after cmp_clk rises, adds the offset and a seeded Gaussian noise at the common mode of the two plates, adds the fire's kick, which grows with the number of units pulled to ground on the P side less those on the N side, and raises cmp_p or cmp_n after delay_ns_1mv + delay_tau_ns × ln(1 mV / |v|), at least 0.05 ns, unless cmp_clk falls first. A cmp_clk pulse shorter than 1 ps is no decision. Both outputs fall with cmp_clk. Timeouts, forced zeros, coding and dvalid are the controller's own.
+The comparator samples both plates 1 ps after cmp_clk rises, subtracts the offset, which the comparator bench gives as the input above which cmp_p wins, adds a seeded Gaussian noise at the common mode of the two plates, adds the fire's kick, which grows with the number of units pulled to ground on the P side less those on the N side, and raises cmp_p or cmp_n after delay_ns_1mv + delay_tau_ns × ln(1 mV / |v|), at least 0.05 ns, unless cmp_clk falls first. A cmp_clk pulse shorter than 1 ps is no decision. Both outputs fall with cmp_clk. Timeouts, forced zeros, coding and dvalid are the controller's own.
 
 A bench may override decision d of each conversion (0 is the MSB) through analog.override_delay_ns[d] (ns, below zero for none) and analog.override_sign[d] (1 for cmp_p, -1 for cmp_n, 0 for none). The count restarts at each falling edge of smp.
 
