@@ -31,39 +31,51 @@ After pd falls, sar_power holds the controller's reset for 37 to 54 ns while its
 
 ## Results
 
-Every figure in the table was printed by one `.ci/run` on a clean clone of this project, which ran `signoff run` on its three configurations with four jobs on an 8-core machine, from commit 8682642 (exit 0, 77 min 28 s, rutwake_sar SIGNOFF PASS, sar_comparator SIGNOFF PASS, sar_bootstrap SIGNOFF OPEN on its LVS tool row). The comparator and both bootstrapped switches are simulated from their extracted layouts (capacitance only) in every transistor bench, and the other blocks from their schematics, with junction areas on every device and estimated wire loads. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 125 C). The comparator rows give the worst of their common modes, `ref_pm` the worst of its three loads, and the three mismatch rows the sigma over 30 samples at tt. sndr and model_agreement come from the real-number model, fitted at each corner by the model bench to block runs of the same extracted netlists, and the controller's rows from its Icarus bench and its OpenROAD flow. The margin is the distance from the worst corner to the limit, in the row's unit. The schematic column gives the worst corner of `signoff sim signoff/rutwake_sar.toml comparator comparator_noise switch --schematic` on the present circuits. doc/datasheet.md has the same figures for every row, generated from that run.
+Every figure in the table was printed by one `.ci/run` on a clean clone of this project, which ran `signoff run` on its three configurations with five jobs on an 8-core machine, from commit 22b8b20 (exit 0, 64 min 38 s, rutwake_sar SIGNOFF PASS, sar_comparator SIGNOFF PASS, sar_bootstrap SIGNOFF OPEN on its LVS tool row). The comparator and both bootstrapped switches are simulated from their extracted layouts (capacitance only) in every transistor bench, and the other blocks from their schematics, with junction areas on every device and estimated wire loads. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 125 C). The comparator rows give the worst of their common modes, `ref_pm` the worst of its three loads, and the three mismatch rows the sigma over 30 samples at tt. sndr comes from the real-number model, fitted at each corner by the model bench to block runs of the same extracted netlists; model_agreement compares that model with the transistors on the DC set in one adc_dc run; the controller's rows come from its Icarus bench and its OpenROAD flow. The margin is the distance from the worst corner to the limit, in the row's unit. The comparator was redrawn in this landing and its schematic was not run again, so the table has no schematic column. doc/datasheet.md has the same figures for every row, generated from that run.
 
-| Row | Limit | tt | ss_cold | ff_hot | Margin | Schematic, worst | Bench |
-|---|---|---|---|---|---|---|---|
-| function_tt | ≤ 2 LSB | 0.554 | | | 1.446 | | adc_tt, controller on transistors on its switched supply, from ready |
-| power | ≤ 1.2 mW | 0.376 | | | 0.824 | | adc_tt |
-| dc_error | ≤ 2 LSB | 0.554 | 1.706 | 1.126 | 0.294 | | adc_dc, controller co-simulated |
-| transition_error | ≤ 1 LSB | 0.858 | 0.475 | 0.253 | 0.142 | | adc_dc |
-| full_scale | ≤ 1 LSB | 0.542 | 0.333 | 0.667 | 0.333 | | adc_dc |
-| full_scale_transition | ≤ 1 LSB | 0.343 | 0.312 | 0.360 | 0.640 | | adc_dc |
-| wake, wake_charged | ≤ 2 us | 1.652 | 1.665 | 1.646 | 0.335 | | wake, with sar_power's held reset |
-| sndr | ≥ 56 dB | 59.12 | 59.03 | 58.29 | 2.29 | | model |
-| model_agreement | ≤ 1 LSB | 0.125 | 0.750 | 0.250 | 0.250 | | model |
-| cmp_delay | ≤ 3 ns | 0.654 | 1.477 | 0.378 | 1.523 | 1.376 | comparator |
-| capture_ns | ≤ 3.3 ns | 1.230 | 2.639 | 0.766 | 0.661 | 2.513 | comparator |
-| cmp_noise (estimate from .noise) | ≤ 0.6 mV | 0.262 | 0.245 | 0.362 | 0.238 | 0.412 | comparator_noise |
-| cmp_offset (stretch) | ≤ 5 mV sigma | 2.25 | | | 2.75 | | comparator_offset |
-| cmp_offset_drift | ≤ 0.78 mV sigma | 0.241 | | | 0.539 | | comparator_offset |
-| cmp_offset_step | ≤ 0.78 mV sigma | 0.424 | | | 0.356 | | comparator_offset |
-| ron_flatness | ≤ 15 % | 1.81 | 4.16 | 1.30 | 10.8 | 0.858 | switch |
-| hold_error | ≤ 0.1 LSB | 0.010 | 0.047 | 0.052 | 0.048 | 0.059 | switch |
-| ref_pm | ≥ 50 deg | 69.7 | 73.3 | 64.9 | 14.9 | | refbuf_loop |
-| ref_droop | ≤ 0.78 mV | 0.470 | 0.474 | 0.470 | 0.306 | | droop |
-| bias_start | ≤ 500 ns | 51.7 | 74.8 | 40.7 | 425 | | startup |
-| bias_level | ≥ 1 uA | 9.10 | 5.72 | 14.9 | 4.72 | | startup |
-| pd_current (stretch) | ≤ 2 uA | 0.435 | 0.115 | 1.597 | 0.403 | | pd_current, at 125 C |
-| ctrl_bench, ctrl_reset | 0 | 0, 0 | | | | | ctrl_bench, RTL in Icarus around the model |
-| flow_setup, flow_hold | ≥ 0 ns | 0.073, 0.073 | | | 0.073 | | ctrl_flow, worst of the slow and fast Liberty corners |
-| flow_drc | 0 | 0 | | | | | ctrl_flow |
+| Row | Limit | tt | ss_cold | ff_hot | Margin | Bench |
+|---|---|---|---|---|---|---|
+| function_tt | ≤ 2 LSB | 0.402 | | | 1.598 | adc_tt, controller on transistors on its switched supply, from ready |
+| power | ≤ 1.2 mW | 0.382 | | | 0.818 | adc_tt |
+| dc_error | ≤ 2 LSB | 0.402 | 0.741 | 0.598 | 1.259 | adc_dc, controller co-simulated |
+| full_scale | ≤ 1 LSB | 0.917 | 0.167 | 0.083 | 0.083 | adc_dc |
+| full_scale_transition | ≤ 1 LSB | 0.116 | 0.183 | 0.124 | 0.817 | adc_dc |
+| carry_width | ≥ 0.5 LSB | 0.50 | 0.75 | 0.75 | 0 | adc_carry, controller co-simulated |
+| carry_error | ≤ 1 LSB | 0.334 | 0.166 | 0.214 | 0.666 | adc_carry |
+| memory | ≤ 0.5 LSB | 0 | 0 | 0 | 0.5 | adc_carry |
+| wake, wake_charged | ≤ 2 us | 1.651 | 1.664 | 1.645 | 0.336 | wake, with sar_power's held reset |
+| sndr | ≥ 56 dB | 59.01 | 58.78 | 58.33 | 2.33 | model |
+| model_agreement | ≤ 1 LSB | 0.125 | 0.750 | 0.125 | 0.250 | adc_dc, model against transistors |
+| kick | ≤ 0.5 LSB | 0.172 | 0.136 | 0.183 | 0.317 | kick |
+| tracking_settle | ≤ 0.1 LSB | 0.000 | 0.009 | 0.000 | 0.091 | tracking |
+| cmp_delay | ≤ 3 ns | 0.702 | 1.575 | 0.423 | 1.425 | comparator |
+| capture_ns | ≤ 3.3 ns | 1.283 | 2.742 | 0.818 | 0.558 | comparator |
+| cmp_noise (estimate from .noise) | ≤ 0.6 mV | 0.291 | 0.280 | 0.363 | 0.237 | comparator_noise |
+| cmp_offset (stretch) | ≤ 5 mV sigma | 1.77 | | | 3.23 | comparator_offset |
+| cmp_offset_drift | ≤ 0.78 mV sigma | 0.289 | | | 0.491 | comparator_offset |
+| cmp_offset_step | ≤ 0.78 mV sigma | 0.440 | | | 0.341 | comparator_offset |
+| ron_flatness | ≤ 15 % | 1.81 | 4.16 | 1.30 | 10.8 | switch |
+| hold_error | ≤ 0.1 LSB | 0.010 | 0.047 | 0.052 | 0.048 | switch |
+| ref_pm | ≥ 50 deg | 69.7 | 73.3 | 64.9 | 14.9 | refbuf_loop |
+| ref_droop | ≤ 0.78 mV | 0.516 | 0.553 | 0.524 | 0.227 | droop |
+| bias_start | ≤ 500 ns | 51.7 | 74.8 | 40.7 | 425 | startup |
+| bias_level | ≥ 1 uA | 9.10 | 5.72 | 14.9 | 4.72 | startup |
+| pd_current (stretch) | ≤ 2 uA | 0.474 | 0.139 | 1.699 | 0.301 | pd_current, at 125 C |
+| ctrl_bench, ctrl_reset | 0 | 0, 0 | | | | ctrl_bench, RTL in Icarus around the model |
+| flow_setup, flow_hold | ≥ 0 ns | 0.073, 0.073 | | | 0.073 | ctrl_flow, worst of the slow and fast Liberty corners |
+| flow_drc | 0 | 0 | | | | ctrl_flow |
 
-The drawn cells' own configurations gave cmp_delay 0.651, 1.475 and 0.375 ns and ron_flatness 1.81, 4.17 and 1.30 % at tt, ss_cold and ff_hot in the same run, with zero DRC errors for both cells and an LVS match for the comparator. The planted faults were all caught: the DAC with bit 3 left off the tracking list (tests/faults/tracking_without_bit_three.patch) missed model_agreement, the tenth-size bank missed ref_droop, the forced 0 pulling the P side failed ctrl_bench, the comparator finger on the wrong input failed LVS and the switch without its substrate tie failed DRC. The model bench printed its codes of the DC set beside the transistors': 73, 198, 323, 449, 574, 700, 825 and 950 on transistors at tt against 73, 198, 323, 449, 574, 700, 825 and 951 from the model, 72, 196, 322, 448, 574, 699, 827 and 952 against 70, 196, 322, 448, 575, 701, 827 and 953 at ss_cold, and 76, 200, 324, 449, 574, 699, 824 and 948 against 75, 199, 324, 449, 574, 699, 824 and 948 at ff_hot. adc_tt converted the DC set to 73, 198, 323, 449, 574, 700, 825 and 950 with the controller on its switched supply, whose lowest level while converting was 1.187 V, and in power-down that supply sat at 18, 42 and 13 mV at tt, ss_cold and ff_hot. The crossings and a five-sample mismatch run of the DC set are in doc/crossings.md.
+Three rows sit at or near their limits. carry_width at tt is 0.50 because the 512 staircase, whose steps are half an LSB, read 512 at one level, the least the row accepts at that step; its 256 and 768 staircases read their carries at three and four levels. full_scale at tt is 0.917 LSB, where a single code at ±0.78 V against the line through two more single codes carries up to about an LSB of quantization (design notes, Whole converter), while full_scale_transition, which judges transitions, reads 0.116. model_agreement at ss_cold is 0.750, the model reading one code high at the negative end and one or two codes low at the positive end.
 
-`.ci/run` printed a sign-off CPU sum of 198.7 minutes for that run, but its script then counted only deck runs and left out the command benches (model, ctrl_bench, ctrl_flow) and the model's fault. scripts/signoff_cpu.py now counts both, and on the same run folders it gives 246.3 CPU-minutes over 117 runs: adc_dc 77.9, the model's planted fault 44.6, adc_tt 39.1, model 28.6, wake 20.5, comparator_offset 8.2, pd_current 5.3, ctrl_flow 2.0 and the rest 20.1. That is over the 150 minutes that the architecture allows with the model, its fault, sar_power and the flow, and it stays open in signoff/pending as row signoff_cpu (design notes, Open); no run took more than 55 minutes.
+The drawn cells' own configurations gave cmp_delay 0.698, 1.572 and 0.420 ns and ron_flatness 1.81, 4.17 and 1.30 % at tt, ss_cold and ff_hot in the same run, with zero DRC errors for both cells and an LVS match for the comparator. The planted faults were all caught: the bank drawn at a hundredth of its area (tests/faults/bank_decimal_slip.patch) took sndr to 49.18, 47.71 and 48.45 dB, the tenth-size bank took ref_droop to 3.97 to 4.05 mV, the forced 0 pulling the P side failed ctrl_bench, the comparator finger on the wrong input failed LVS and the switch without its substrate tie failed DRC. adc_dc converted the DC set to 67, 194, 321, 448, 576, 703, 830 and 957 at tt, 66, 193, 321, 448, 575, 703, 830 and 958 at ss_cold and 67, 194, 321, 449, 576, 703, 830 and 957 at ff_hot, where the model read 67, 194, 321, 448, 575, 703, 830 and 957, 67, 194, 321, 448, 575, 702, 829 and 956, and 67, 194, 321, 448, 576, 703, 830 and 957. adc_tt converted the DC set to 67, 194, 321, 448, 576, 703, 830 and 957 with the controller on its switched supply, whose lowest level while converting was 1.187 V, and in power-down that supply sat at 18, 42 and 13 mV at tt, ss_cold and ff_hot. smp falls 0.120, 0.156 and 0.104 ns after the clock at tt, ss_cold and ff_hot. The carry staircases and the memory group read the codes below, each staircase from its lowest level; in the memory group each corner read the same four codes after −0.72 V, after +0.72 V and in the slow sequence. The crossings and the last mismatch run of the DC set, made before this landing's DAC and comparator, are in doc/crossings.md.
+
+| Corner | 256 staircase | 512 staircase | 768 staircase | Memory group |
+|---|---|---|---|---|
+| tt | 254×3 255×5 256×3 257×2 | 510 511×3 512 513×2 | 766 767×4 768×4 769×4 | 703 703 704 704 |
+| ss_cold | 253 254×4 255×5 256×3 | 510 511×2 512×2 513×2 | 767×3 768×4 769×4 770×2 | 703 703 704 704 |
+| ff_hot | 254 255×5 256×3 257×4 | 510 511×2 512×2 513×2 | 766×2 767×4 768×4 769×3 | 703 703 704 704 |
+
+`.ci/run` printed a sign-off CPU sum of 248.6 minutes over 126 runs: adc_carry 86.2, adc_dc 58.7, adc_tt 32.9, wake 14.9, the model's planted fault 12.9, kick 9.1, comparator_offset 6.2, model 5.5, pd_current 4.6 and the rest 17.6. That is over the 150 minutes that the architecture aims for, and it stays open in signoff/pending as row signoff_cpu (design notes, Open); the longest run took 32.9 minutes, under the 55 allowed.
 
 ## Layout
 

@@ -33,6 +33,8 @@ Before the cells were drawn, the comparator's schematic (the present design with
 
 ## DC-set mismatch
 
+`make mismatch` now runs five fixed-seed samples of adc_dc and of adc_carry with both memory groups at tt and ss_cold (rows dc_error_mismatch, carry_width_mismatch, carry_error_mismatch and memory_mismatch of crossings/crossings.toml), and `make carries` the carries in eighth-LSB steps at every corner. Neither has run on the resized DAC drivers and the redrawn comparator yet, and the samples below are from the design before them.
+
 `make mismatch` runs the co-simulated adc_dc bench at tt in five fixed-seed mismatch samples, through the row dc_error_mismatch of crossings/crossings.toml, with the drawn comparator and switch extracted.
 
 | Sample | Codes of the DC set, -0.72 V to +0.72 V | code_error_lsb |

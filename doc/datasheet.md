@@ -31,42 +31,46 @@ When pd falls, sar_power switches the controller's supply on through its header,
 
 ## Results
 
-Each row below holds at every corner of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and ff_hot (1.32 V, 125 C, best-case passives). A corner column gives the worst of the row's common modes, loads or temperatures at that corner, and the mismatch rows give the sigma over 30 samples at tt. The comparator and both bootstrapped switches are simulated from their extracted layouts (capacitance only) in every transistor bench, the other blocks from their schematics. The rows sndr and model_agreement come from the real-number model (model/sar_adc_model.sv) fitted at each corner to block runs of the same netlists, and the controller rows from its Icarus bench and its OpenROAD flow, on which no analog corner bears. The schematic column gives the worst corner of `signoff sim signoff/rutwake_sar.toml comparator comparator_noise switch --schematic` for the rows whose benches hold a drawn cell and were run on the schematic; the two rows at the end are the drawn cells' own configurations.
+Each row below holds at every corner of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and ff_hot (1.32 V, 125 C, best-case passives). A corner column gives the worst of the row's common modes, loads or temperatures at that corner, and the mismatch rows give the sigma over 30 samples at tt. The comparator and both bootstrapped switches are simulated from their extracted layouts (capacitance only) in every transistor bench, the other blocks from their schematics. The row sndr comes from the real-number model (model/sar_adc_model.sv) fitted at each corner to block runs of the same netlists, model_agreement compares that model with the transistors on the DC set within one adc_dc run, and the controller rows come from its Icarus bench and its OpenROAD flow, on which no analog corner bears. The carry rows read staircases across the 256, 512 and 768 carries, a quarter LSB a step at 256 and 768 and half an LSB at 512, placed from the model's carries at each corner, and the memory row converts four levels near +0.31 V right after −0.72 V, right after +0.72 V and in a slow rising sequence. The schematic column is empty, since the comparator was redrawn and the schematics were not run again for this table; the two rows at the end are the drawn cells' own configurations.
 
-The table is written by scripts/gen_datasheet.py from spec/values.csv and spec/table.md of the clean-clone CI run of commit 8682642 on 2026-12-25. Edit doc/datasheet_template.md, not this file.
+The table is written by scripts/gen_datasheet.py from spec/values.csv and spec/table.md of the clean-clone CI run of 22b8b20. Edit doc/datasheet_template.md, not this file.
 
 | Row | Limit | tt | ss_cold | ff_hot | Schematic, worst | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| function_tt | ≤ 2 LSB | 0.554 |  |  |  | adc_tt, transistors | met |
-| dc_error | ≤ 2 LSB | 0.554 | 1.706 | 1.126 |  | adc_dc, transistors | met |
-| power | ≤ 1.2 mW | 0.376 |  |  |  | adc_tt, transistors | met |
-| wake | ≤ 2 us | 1.652 | 1.665 | 1.646 |  | wake, transistors | met |
-| sndr | ≥ 56 dB | 59.12 | 59.03 | 58.29 |  | model, real-number model | met |
-| model_agreement | ≤ 1 LSB | 0.125 | 0.750 | 0.250 |  | model, real-number model | met |
-| cmp_delay | ≤ 3 ns | 0.654 | 1.477 | 0.378 | 1.376 | comparator, transistors | met |
-| cmp_noise | ≤ 0.6 mV | 0.262 | 0.245 | 0.362 | 0.412 | comparator_noise, transistors | met |
-| cmp_offset (stretch) | ≤ 5 mV sigma | 2.245 |  |  |  | comparator_offset, transistors | met (stretch) |
-| ron_flatness | ≤ 15 % | 1.806 | 4.165 | 1.298 | 0.858 | switch, transistors | met |
+| function_tt | ≤ 2 LSB | 0.402 |  |  |  | adc_tt, transistors | met |
+| dc_error | ≤ 2 LSB | 0.402 | 0.741 | 0.598 |  | adc_dc, transistors | met |
+| power | ≤ 1.2 mW | 0.382 |  |  |  | adc_tt, transistors | met |
+| wake | ≤ 2 us | 1.651 | 1.664 | 1.645 |  | wake, transistors | met |
+| sndr | ≥ 56 dB | 59.01 | 58.78 | 58.33 |  | model, real-number model | met |
+| model_agreement | ≤ 1 LSB | 0.125 | 0.750 | 0.125 |  | adc_dc, real-number model against transistors | met |
+| cmp_delay | ≤ 3 ns | 0.701 | 1.575 | 0.423 |  | comparator, transistors | met |
+| cmp_noise | ≤ 0.6 mV | 0.291 | 0.280 | 0.363 |  | comparator_noise, transistors | met |
+| cmp_offset (stretch) | ≤ 5 mV sigma | 1.771 |  |  |  | comparator_offset, transistors | met (stretch) |
+| ron_flatness | ≤ 15 % | 1.806 | 4.165 | 1.298 |  | switch, transistors | met |
 | ref_pm | ≥ 50 deg | 69.72 | 73.28 | 64.93 |  | refbuf_loop, transistors | met |
-| ref_droop | ≤ 0.78 mV | 0.470 | 0.474 | 0.470 |  | droop, transistors | met |
+| ref_droop | ≤ 0.78 mV | 0.516 | 0.553 | 0.524 |  | droop, transistors | met |
 | bias_start | ≤ 500 ns | 51.66 | 74.79 | 40.74 |  | startup, transistors | met |
 | bias_level | ≥ 1 uA | 9.102 | 5.720 | 14.91 |  | startup, transistors | met |
-| pd_current (stretch) | ≤ 2 uA | 0.435 | 0.115 | 1.597 |  | pd_current, transistors | met (stretch) |
+| pd_current (stretch) | ≤ 2 uA | 0.474 | 0.139 | 1.699 |  | pd_current, transistors | met (stretch) |
 | ctrl_bench | ≤ 0 | 0 |  |  |  | ctrl_bench, RTL in Icarus | met |
 | ctrl_reset | ≤ 0 | 0 |  |  |  | ctrl_bench, RTL in Icarus | met |
 | flow_setup | ≥ 0 ns | 0.073 |  |  |  | ctrl_flow, OpenROAD flow | met |
 | flow_hold | ≥ 0 ns | 0.073 |  |  |  | ctrl_flow, OpenROAD flow | met |
 | flow_drc | ≤ 0 | 0 |  |  |  | ctrl_flow, OpenROAD flow | met |
-| wake_charged | ≤ 2 us | 1.652 | 1.665 | 1.646 |  | wake, transistors | met |
-| full_scale_transition | ≤ 1 LSB | 0.343 | 0.312 | 0.360 |  | adc_dc, transistors | met |
-| transition_error | ≤ 1 LSB | 0.858 | 0.475 | 0.253 |  | adc_dc, transistors | met |
-| full_scale | ≤ 1 LSB | 0.542 | 0.333 | 0.667 |  | adc_dc, transistors | met |
-| capture_ns | ≤ 3.3 ns | 1.230 | 2.639 | 0.766 | 2.513 | comparator, transistors | met |
-| hold_error | ≤ 0.1 LSB | 0.010 | 0.047 | 0.052 | 0.059 | switch, transistors | met |
-| cmp_offset_drift | ≤ 0.78 mV sigma | 0.241 |  |  |  | comparator_offset, transistors | met |
-| cmp_offset_step | ≤ 0.78 mV sigma | 0.424 |  |  |  | comparator_offset, transistors | met |
-| cmp_delay, sar_comparator | ≤ 3 ns | 0.651 | 1.475 | 0.375 | 1.376 | comparator, transistors | met |
-| ron_flatness, sar_bootstrap | ≤ 15 % | 1.806 | 4.172 | 1.298 | 0.858 | switch, transistors | met |
+| wake_charged | ≤ 2 us | 1.651 | 1.664 | 1.645 |  | wake, transistors | met |
+| full_scale_transition | ≤ 1 LSB | 0.116 | 0.183 | 0.124 |  | adc_dc, transistors | met |
+| carry_width | ≥ 0.5 LSB | 0.500 | 0.750 | 0.750 |  | adc_carry, transistors | met |
+| carry_error | ≤ 1 LSB | 0.334 | 0.166 | 0.214 |  | adc_carry, transistors | met |
+| memory | ≤ 0.5 LSB | 0 | 0 | 0 |  | adc_carry, transistors | met |
+| full_scale | ≤ 1 LSB | 0.917 | 0.167 | 0.083 |  | adc_dc, transistors | met |
+| kick | ≤ 0.5 LSB | 0.172 | 0.136 | 0.183 |  | kick, transistors | met |
+| tracking_settle | ≤ 0.1 LSB | 0.000 | 0.009 | 0.000 |  | tracking, transistors | met |
+| capture_ns | ≤ 3.3 ns | 1.283 | 2.742 | 0.818 |  | comparator, transistors | met |
+| hold_error | ≤ 0.1 LSB | 0.010 | 0.047 | 0.052 |  | switch, transistors | met |
+| cmp_offset_drift | ≤ 0.78 mV sigma | 0.289 |  |  |  | comparator_offset, transistors | met |
+| cmp_offset_step | ≤ 0.78 mV sigma | 0.440 |  |  |  | comparator_offset, transistors | met |
+| cmp_delay, sar_comparator | ≤ 3 ns | 0.698 | 1.572 | 0.420 |  | comparator, transistors | met |
+| ron_flatness, sar_bootstrap | ≤ 15 % | 1.806 | 4.172 | 1.298 |  | switch, transistors | met |
 
 ## Curves
 
@@ -78,7 +82,7 @@ The model's 1024-point spectrum at tt with the input at bin 503 and -1 dBFS, wit
 
 ![Model INL and DNL](model_inl_dnl.png)
 
-INL and DNL of the model at each corner from a slow ramp of 16 samples a code (`make linearity`), with the parameters that the model bench fitted at that corner, comparator noise and capacitor mismatch included. Over the three corners DNL lies within −0.60 and +0.40 LSB and INL within −0.46 and +0.38 LSB, with no missing code.
+INL and DNL of the model at each corner from a slow ramp of 16 samples a code (`make linearity`), with the parameters that the model bench fitted at that corner, comparator noise and capacitor mismatch included. With the parameters of the clean-clone CI run of 22b8b20, DNL lies within −0.46 and +0.43 LSB and INL within −0.54 and +0.40 LSB over the three corners, with no missing code. The model's DAC still moves at once and its kick only scales the DAC, so it cannot show a carry error; the transistor staircases across the carries are in the README.
 
 ![Comparator delay](comparator_delay.png)
 
@@ -96,7 +100,7 @@ vref after a 2 µs sleep that starts with the bank at vdd, from the release of p
 
 ![Comparator](sar_comparator_layout.png) ![Switch](sar_bootstrap_layout.png)
 
-The comparator (14.06 × 31.86 µm) and the bootstrapped switch (61.78 × 17.95 µm) as drawn by layout/sar_comparator.tcl and layout/sar_bootstrap.tcl.
+The comparator (16.76 × 31.86 µm) and the bootstrapped switch (61.78 × 17.95 µm) as drawn by layout/sar_comparator.tcl and layout/sar_bootstrap.tcl.
 
 ![Controller](controller_flow.png)
 

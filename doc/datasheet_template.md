@@ -31,7 +31,7 @@ When pd falls, sar_power switches the controller's supply on through its header,
 
 ## Results
 
-Each row below holds at every corner of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and ff_hot (1.32 V, 125 C, best-case passives). A corner column gives the worst of the row's common modes, loads or temperatures at that corner, and the mismatch rows give the sigma over 30 samples at tt. The comparator and both bootstrapped switches are simulated from their extracted layouts (capacitance only) in every transistor bench, the other blocks from their schematics. The row sndr comes from the real-number model (model/sar_adc_model.sv) fitted at each corner to block runs of the same netlists, model_agreement compares that model with the transistors on the DC set within one adc_dc run, and the controller rows come from its Icarus bench and its OpenROAD flow, on which no analog corner bears. The carry rows read staircases across the 256, 512 and 768 carries, a quarter LSB a step at 256 and 768 and half an LSB at 512, placed from the model's carries at each corner, and the memory row converts four levels near +0.31 V right after −0.72 V, right after +0.72 V and in a slow rising sequence. The schematic column gives the worst corner of `signoff sim signoff/rutwake_sar.toml comparator comparator_noise switch --schematic` for the rows whose benches hold a drawn cell and were run on the schematic; the two rows at the end are the drawn cells' own configurations.
+Each row below holds at every corner of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and ff_hot (1.32 V, 125 C, best-case passives). A corner column gives the worst of the row's common modes, loads or temperatures at that corner, and the mismatch rows give the sigma over 30 samples at tt. The comparator and both bootstrapped switches are simulated from their extracted layouts (capacitance only) in every transistor bench, the other blocks from their schematics. The row sndr comes from the real-number model (model/sar_adc_model.sv) fitted at each corner to block runs of the same netlists, model_agreement compares that model with the transistors on the DC set within one adc_dc run, and the controller rows come from its Icarus bench and its OpenROAD flow, on which no analog corner bears. The carry rows read staircases across the 256, 512 and 768 carries, a quarter LSB a step at 256 and 768 and half an LSB at 512, placed from the model's carries at each corner, and the memory row converts four levels near +0.31 V right after −0.72 V, right after +0.72 V and in a slow rising sequence. The schematic column is empty, since the comparator was redrawn and the schematics were not run again for this table; the two rows at the end are the drawn cells' own configurations.
 
 <!-- rows -->
 
@@ -45,7 +45,7 @@ The model's 1024-point spectrum at tt with the input at bin 503 and -1 dBFS, wit
 
 ![Model INL and DNL](model_inl_dnl.png)
 
-INL and DNL of the model at each corner from a slow ramp of 16 samples a code (`make linearity`), with the parameters that the model bench fitted at that corner, comparator noise and capacitor mismatch included. Over the three corners DNL lies within −0.60 and +0.40 LSB and INL within −0.46 and +0.38 LSB, with no missing code.
+INL and DNL of the model at each corner from a slow ramp of 16 samples a code (`make linearity`), with the parameters that the model bench fitted at that corner, comparator noise and capacitor mismatch included. With the parameters of the clean-clone CI run of 22b8b20, DNL lies within −0.46 and +0.43 LSB and INL within −0.54 and +0.40 LSB over the three corners, with no missing code. The model's DAC still moves at once and its kick only scales the DAC, so it cannot show a carry error; the transistor staircases across the carries are in the README.
 
 ![Comparator delay](comparator_delay.png)
 

@@ -395,4 +395,17 @@ In the second run the tt runs of adc_dc and adc_tt took 1648 s and 2414 s, 1.56 
 
 ## Open
 
-**The sign-off budget.** With the model, its planted fault, sar_power and the flow in place, the sign-off needs 246.3 CPU minutes over 117 runs in the clean-clone CI run of commit 8682642, against the 150 minutes that the architecture allows for them, so two cores would need about two hours. No run is over 55 minutes, and with four jobs CI took 77 min 28 s. adc_dc takes 77.9 minutes, the model's planted fault 44.6 and the model 28.6, each model run most of it in its transistor DC set. It stands in signoff/pending as row signoff_cpu. The levers tried, with their checks, are the entries under Sign-off cost: xtrtol 7 moved codes at ff_hot, the merged unit capacitors gained 12 % and lost the operating point, and the model's DC set started at ready converted other codes.
+**The sign-off budget.** The clean-clone CI run of commit 22b8b20 summed 248.6 CPU minutes over 126 runs with five jobs, and took 64 min 38 s. The allocation below is that run's, by bench over its three corners. It is over the 150 minutes that the architecture aims for, so two cores would need about two hours, and it stands in signoff/pending as row signoff_cpu. The model's transistor DC set moved into adc_dc, and the model bench and its fault fell from 28.6 and 44.6 minutes to 5.5 and 12.9, while adc_carry added 86.2. The structural lever left is to start adc_dc and adc_carry at ready, about 15 conversions each a corner, now that the comparator's tail has a defined state in reset; the ready-start difference has not been traced yet. The runs are listed in the order of the limits file's rows, so adc_carry, which serves project rows, starts after the locked rows' runs; with five jobs its three runs ended about 60 minutes into the run.
+
+| Bench | CPU minutes | Runs |
+|---|---|---|
+| adc_carry | 86.2 | 3 |
+| adc_dc | 58.7 | 3 |
+| adc_tt | 32.9 | 1 |
+| wake | 14.9 | 3 |
+| model's planted fault | 12.9 | 3 |
+| kick | 9.1 | 3 |
+| comparator_offset | 6.2 | 30 |
+| model | 5.5 | 3 |
+| pd_current | 4.6 | 3 |
+| the rest | 17.6 | |
