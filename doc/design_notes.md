@@ -364,7 +364,7 @@ For the step check, a copy of the tt deck that signoff wrote at 3e-4 was run wit
 
 **comparator_offset searched 0.4 V twice.** The bench searched the netlist's common mode, 0.4 V, for offset_mv and then again as the last level of the sweep, nine trials over +-40 mV each time. A level equal to the netlist's common mode now takes that offset, and the other common modes search +-5 mV around it in six trials, on the same 0.156 mV grid, with a result in the window's outer step searched again over the full range. Over the 30 samples at tt every offset, drift and step came out as before (`signoff sim signoff/rutwake_sar.toml comparator_offset --corner tt` in both versions), and the bench took 7.2 CPU minutes against 10.1.
 
-**Two sign-off jobs.** With a job on each of eight cores, the runs slowed each other: `adc_dc` took 28 minutes a corner in the last CI run against 19.6 minutes at tt with five other runs on the machine. The budget is set for a two-core machine, so `make signoff` now runs `signoff run -j 2` (SIGNOFF_JOBS), and each run's folder time is close to its CPU time on such a machine.
+**Two sign-off jobs.** With a job on each of eight cores, the runs slowed each other: `adc_dc` took 28 minutes a corner in the last CI run against 19.6 minutes at tt with five other runs on the machine. The budget is set for a two-core machine, so `make signoff` then ran `signoff run -j 2` (SIGNOFF_JOBS), and each run's folder time was close to its CPU time on such a machine. Once the runs no longer fitted two jobs inside CI's 120 minutes it went to four, and with adc_carry to five.
 
 **Where the time of a co-simulated conversion goes.** The tt run of `adc_dc` in the first clean-clone CI run below accepted 145964 time points over its 5.93 us. During the wake count it took about 1170 points every 100 ns, about 36 for each clock half-period, and once converting about 2900 points a frame, of which the ten comparator decisions took about 1800. The median step was 6 ps. The time therefore goes into the clock edges and the latch's regeneration, and a merged deck pays for its wake count in proportion to its clock edges rather than to its quiet span.
 
