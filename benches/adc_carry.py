@@ -96,8 +96,9 @@ def code_widths(carry_steps, carry_stairs):
 
 
 def judge(levels, codes, sizes, carries, carry_steps=CARRIES):
-    _, line_low, *carry_stairs, line_high = list(zip(groups(levels, sizes), groups(codes, sizes)))[:len(carry_steps) + 3]
-    memory_groups = list(zip(groups(levels, sizes), groups(codes, sizes)))[len(carry_steps) + 3:]
+    grouped = list(zip(groups(levels, sizes), groups(codes, sizes)))
+    _, line_low, *carry_stairs, line_high = grouped[:len(carry_steps) + 3]
+    memory_groups = grouped[len(carry_steps) + 3:]
 
     widths = []
     for (code, step, _), (stair_levels, stair_codes) in zip(carry_steps, carry_stairs):
