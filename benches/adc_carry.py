@@ -89,7 +89,7 @@ def plan(parameters, work, carry_steps=CARRIES, memory_starts=MEMORY_STARTS_V):
 
 def code_widths(carry_steps, carry_stairs):
     """Each code's width as its staircase reads it, for codes inside the staircase."""
-    for (code, step, _), (_, stair_codes) in zip(carry_steps, carry_stairs):
+    for (_, step, _), (_, stair_codes) in zip(carry_steps, carry_stairs):
         stair_codes = list(stair_codes)
         for inner in range(min(stair_codes) + 1, max(stair_codes)):
             print(f"width_{inner}_lsb = {stair_codes.count(inner) * step:.3f}")

@@ -26,7 +26,7 @@ vinput_n source_n 0 pwl(0 {vcm-low/2} 150n {vcm-low/2} 151n {vcm-level/2} 250n {
 rinput_p source_p vinp 50
 rinput_n source_n vinn 50
 
-* smp and the comparator's clock through kit cells, as the controller drives them
+* smp through a kit cell, as the controller drives it; the comparator stays in reset
 vsupply vdd 0 {vdd}
 vreference vrefin 0 {vref}
 ven en 0 {vdd}
