@@ -264,3 +264,8 @@ Staircases of 0.2 mV steps across the major carries, run through copies of the s
      - Quarter-LSB steps at 256 and 768, whose code must be read at two levels or more.
      - ``adc_carry``, row ``carry_width``.
 
+   * - Z1
+     - The README gave smp's co-simulated delay as the macro's and one low offset sigma alone, and no document said to hold pd high while vdd ramps.
+     - moderate
+     - Each statement narrowed to its run.
+     - README, datasheet.

@@ -8,7 +8,7 @@ rutwake-sar is a 10-bit, 10 MS/s differential SAR ADC hard macro on IHP SG13G2, 
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | clk | input | 160 MHz, sixteen periods a conversion |
-| pd | input | power-down, active high, asynchronous |
+| pd | input | power-down, active high, asynchronous, held high while vdd ramps up |
 | vinp, vinn | analog input | 0 to 0.8 V each, 0.4 V common mode, ±0.8 V differential full scale |
 | vrefin | analog input | 0.8 V reference, high impedance |
 | dout[9:0] | output | offset binary, 512 at zero input |
@@ -27,11 +27,11 @@ rutwake-sar is a 10-bit, 10 MS/s differential SAR ADC hard macro on IHP SG13G2, 
 
 A frame is sixteen clock periods (100 ns at 160 MHz). smp is high from the falling edge in cycle 15 of the previous frame to the falling edge in cycle 2, and the input is sampled at that falling edge. The comparator fires at the rising edges of cycles 3 to 12 and makes the ten decisions MSB first. A decision that has not arrived by the next rising edge is forced to 0, which costs at most 1 LSB. dout and dvalid change at the rising edge of cycle 14, so a code leaves the macro 11.5 periods (72 ns) after its sampling instant, and dvalid is high for one period.
 
-When pd falls, sar_power switches the controller's supply on through its header, and holds the controller's reset for 37 to 54 ns (ff_hot to ss_cold), longer than the 19 to 22 ns the supply takes to come within 10 mV of vdd (hand runs of sar_power with the controller on transistors, design notes, Controller supply). en rises two periods after the reset falls, the bias and the reference buffer start, and a counter waits 240 periods (1.5 µs). ready then rises and frames start. Rows wake and wake_charged give the time from pd's fall to the first code within 1 LSB of its settled value, from an empty bank and from one charged to vdd. In power-down every controller output is clamped to vss, so no always-on gate sees a floating input.
+When pd falls, sar_power switches the controller's supply on through its header, and holds the controller's reset for 37 to 54 ns (ff_hot to ss_cold), longer than the 19 to 22 ns the supply takes to come within 10 mV of vdd (hand runs of sar_power with the controller on transistors, design notes, Controller supply). en rises two periods after the reset falls, the bias and the reference buffer start, and a counter waits 240 periods (1.5 µs). ready then rises and frames start. Rows wake and wake_charged give the time from pd's fall to the first code within 1 LSB of its settled value, from an empty bank and from one charged to vdd. In power-down every controller output is clamped to vss, so no always-on gate sees a floating input. Hold pd high while vdd ramps up and release it once vdd is within 1.08 to 1.32 V. The controller's reset is held only while pd is high and for 37 to 54 ns after it falls: with pd low, the held reset's ramp charges through 100 kΩ onto 0.49 pF and follows any supply ramp much slower than that 49 ns time constant, so the reset never rises and the flip-flops, ready among them, start in whatever state they power up in.
 
 ## Results
 
-Each row below holds at every corner of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and ff_hot (1.32 V, 125 C, best-case passives). A corner column gives the worst of the row's common modes, loads or temperatures at that corner, and the mismatch rows give the sigma over 30 samples at tt. The comparator and both bootstrapped switches are simulated from their extracted layouts (capacitance only) in every transistor bench, the other blocks from their schematics. The row sndr comes from the real-number model (model/sar_adc_model.sv) fitted at each corner to block runs of the same netlists, model_agreement compares that model with the transistors on the DC set within one adc_dc run, and the controller rows come from its Icarus bench and its OpenROAD flow, on which no analog corner bears. The carry rows read staircases across the 256, 512 and 768 carries, a quarter LSB a step at 256 and 768 and half an LSB at 512, placed from the model's carries at each corner, and the memory row converts four levels near +0.31 V right after −0.72 V, right after +0.72 V and in a slow rising sequence. The schematic column is empty, since the comparator was redrawn and the schematics were not run again for this table; the two rows at the end are the drawn cells' own configurations.
+Each row below holds at every corner of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and ff_hot (1.32 V, 125 C, best-case passives). A corner column gives the worst of the row's common modes, loads or temperatures at that corner, and the mismatch rows give the sigma over 30 samples at tt. cmp_offset is that sigma for the offset at 0.4 V common mode. A sigma from 30 samples carries about 13 % of sampling error by itself, and another 30-sample run of the drawn cell gave 2.3 mV. The offset is larger near 0 V, where the late decisions are made: the one run that printed it by common mode, on the schematic with the earlier 20 µm pair, read 2.47 mV at 0 V against 2.23 mV at 0.4 V (design notes, Comparator). The comparator and both bootstrapped switches are simulated from their extracted layouts (capacitance only) in every transistor bench, the other blocks from their schematics. The row sndr comes from the real-number model (model/sar_adc_model.sv) fitted at each corner to block runs of the same netlists, model_agreement compares that model with the transistors on the DC set within one adc_dc run, and the controller rows come from its Icarus bench and its OpenROAD flow, on which no analog corner bears. The carry rows read staircases across the 256, 512 and 768 carries, a quarter LSB a step at 256 and 768 and half an LSB at 512, placed from the model's carries at each corner, and the memory row converts four levels near +0.31 V right after −0.72 V, right after +0.72 V and in a slow rising sequence. The schematic column is empty, since the comparator was redrawn and the schematics were not run again for this table; the two rows at the end are the drawn cells' own configurations.
 
 The table is written by scripts/gen_datasheet.py from spec/values.csv and spec/table.md of the clean-clone CI run of 22b8b20. Edit doc/datasheet_template.md, not this file.
 
