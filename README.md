@@ -67,7 +67,7 @@ Every figure in the table was printed by one `.ci/run` on a clean clone of this 
 
 Three rows sit at or near their limits. carry_width at tt is 0.50 because the 512 staircase, whose steps are half an LSB, read 512 at one level, the least the row accepts at that step; its 256 and 768 staircases read their carries at three and four levels. full_scale at tt is 0.917 LSB, where a single code at ±0.78 V against the line through two more single codes carries up to about an LSB of quantization (design notes, Whole converter), while full_scale_transition, which judges transitions, reads 0.116. model_agreement at ss_cold is 0.750, the model reading one code high at the negative end and one or two codes low at the positive end.
 
-cmp_offset is the sigma of the offset at 0.4 V common mode over the 30 samples of this run, 1.77 mV. A sigma from 30 samples carries about 13 % of sampling error by itself, and another 30-sample run of the drawn cell gave 2.3 mV (the comment beside the input pair in design/sar_comparator.spice). The offset is larger near 0 V, where the late decisions are made. The one run that printed it by common mode, on the schematic with the earlier 20 µm pair, read 2.47 mV at 0 V against 2.23 mV at 0.4 V (design notes, Comparator).
+cmp_offset is the sigma of the offset at 0.4 V common mode over the 30 samples of this run, 1.77 mV. A sigma from 30 samples carries about 13 % of sampling error by itself, and another 30-sample run of the drawn cell gave 2.3 mV (the comment beside the input pair in design/sar_comparator.spice). The offset is larger near 0 V, where the late decisions are made. The last sigmas by common mode in the design notes (Comparator), from the schematic with the earlier 20 µm pair, are 2.47 mV at 0 V and 2.23 mV at 0.4 V.
 
 The drawn cells' own configurations gave cmp_delay 0.698, 1.572 and 0.420 ns and ron_flatness 1.81, 4.17 and 1.30 % at tt, ss_cold and ff_hot in the same run, with zero DRC errors for both cells and an LVS match for the comparator. The planted faults were all caught: the bank drawn at a hundredth of its area (tests/faults/bank_decimal_slip.patch) took sndr to 49.18, 47.71 and 48.45 dB, the tenth-size bank took ref_droop to 3.97 to 4.05 mV, the forced 0 pulling the P side failed ctrl_bench, the comparator finger on the wrong input failed LVS and the switch without its substrate tie failed DRC. adc_dc converted the DC set to 67, 194, 321, 448, 576, 703, 830 and 957 at tt, 66, 193, 321, 448, 575, 703, 830 and 958 at ss_cold and 67, 194, 321, 449, 576, 703, 830 and 957 at ff_hot, where the model read 67, 194, 321, 448, 575, 703, 830 and 957, 67, 194, 321, 448, 575, 702, 829 and 956, and 67, 194, 321, 448, 576, 703, 830 and 957. adc_tt converted the DC set to 67, 194, 321, 448, 576, 703, 830 and 957 with the controller on its switched supply, whose lowest level while converting was 1.187 V, and in power-down that supply sat at 18, 42 and 13 mV at tt, ss_cold and ff_hot. With the controller co-simulated, whose logic has no delay, smp falls 0.120, 0.156 and 0.104 ns after the clock's falling edge at tt, ss_cold and ff_hot, through the bridge's edge and one buf_4. The synthesized controller adds its clock gate (nor2b_1), its clock buffer (buf_8), an inverter and the sample flip-flop ahead of that buf_4, so in the macro smp falls later than this, and no run here prints by how much. The carry staircases and the memory group read the codes below, each staircase from its lowest level; in the memory group each corner read the same four codes after −0.72 V, after +0.72 V and in the slow sequence. The crossings and the last mismatch run of the DC set, made before this landing's DAC and comparator, are in doc/crossings.md.
 

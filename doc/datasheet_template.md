@@ -31,7 +31,7 @@ When pd falls, sar_power switches the controller's supply on through its header,
 
 ## Results
 
-Each row below holds at every corner of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and ff_hot (1.32 V, 125 C, best-case passives). A corner column gives the worst of the row's common modes, loads or temperatures at that corner, and the mismatch rows give the sigma over 30 samples at tt. cmp_offset is that sigma for the offset at 0.4 V common mode. A sigma from 30 samples carries about 13 % of sampling error by itself, and another 30-sample run of the drawn cell gave 2.3 mV. The offset is larger near 0 V, where the late decisions are made: the one run that printed it by common mode, on the schematic with the earlier 20 µm pair, read 2.47 mV at 0 V against 2.23 mV at 0.4 V (design notes, Comparator). The comparator and both bootstrapped switches are simulated from their extracted layouts (capacitance only) in every transistor bench, the other blocks from their schematics. The row sndr comes from the real-number model (model/sar_adc_model.sv) fitted at each corner to block runs of the same netlists, model_agreement compares that model with the transistors on the DC set within one adc_dc run, and the controller rows come from its Icarus bench and its OpenROAD flow, on which no analog corner bears. The carry rows read staircases across the 256, 512 and 768 carries, a quarter LSB a step at 256 and 768 and half an LSB at 512, placed from the model's carries at each corner, and the memory row converts four levels near +0.31 V right after −0.72 V, right after +0.72 V and in a slow rising sequence. The schematic column is empty, since the comparator was redrawn and the schematics were not run again for this table; the two rows at the end are the drawn cells' own configurations.
+Each row below holds at every corner of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and ff_hot (1.32 V, 125 C, best-case passives). A corner column gives the worst of the row's common modes, loads or temperatures at that corner, and the mismatch rows give the sigma over 30 samples at tt. cmp_offset is that sigma for the offset at 0.4 V common mode. A sigma from 30 samples carries about 13 % of sampling error by itself, and another 30-sample run of the drawn cell gave 2.3 mV. The offset is larger near 0 V, where the late decisions are made. The last sigmas by common mode in the design notes (Comparator), from the schematic with the earlier 20 µm pair, are 2.47 mV at 0 V and 2.23 mV at 0.4 V. The comparator and both bootstrapped switches are simulated from their extracted layouts (capacitance only) in every transistor bench, the other blocks from their schematics. The row sndr comes from the real-number model (model/sar_adc_model.sv) fitted at each corner to block runs of the same netlists, model_agreement compares that model with the transistors on the DC set within one adc_dc run, and the controller rows come from its Icarus bench and its OpenROAD flow, on which no analog corner bears. The carry rows read staircases across the 256, 512 and 768 carries, a quarter LSB a step at 256 and 768 and half an LSB at 512, placed from the model's carries at each corner, and the memory row converts four levels near +0.31 V right after −0.72 V, right after +0.72 V and in a slow rising sequence. The schematic column is empty, since the comparator was redrawn and the schematics were not run again for this table; the two rows at the end are the drawn cells' own configurations.
 
 <!-- rows -->
 
