@@ -27,7 +27,7 @@ Every analog block is a hand-written SPICE subcircuit under design/, one block a
 | dvalid | output | high for one period when dout is new |
 | ready | output | high once conversions are valid after wake-up |
 
-After pd falls, sar_power holds the controller's reset for 37 to 54 ns while its supply comes up, en rises two clock periods later, the reference buffer and bias start, and a counter waits 240 periods (1.5 us) before ready rises and frames start. Hold pd high while vdd ramps up and release it once vdd is within 1.08 to 1.32 V. The controller's reset is held only while pd is high and for 37 to 54 ns after it falls: with pd low, the held reset's ramp charges through 100 kohm onto 0.49 pF and follows any supply ramp much slower than that 49 ns time constant, so the reset never rises and the flip-flops, ready among them, start in whatever state they power up in.
+After pd falls, sar_power holds the controller's reset for 37 to 54 ns while its supply comes up, en rises two clock periods later, the reference buffer and bias start, and a counter waits 240 periods (1.5 us) before ready rises and frames start. Hold pd high while vdd ramps up and release it once vdd is within 1.08 to 1.32 V. The controller's reset is held only while pd is high and for that time after it falls: with pd low, the held reset's ramp charges through 100 kohm onto 0.49 pF and follows any supply ramp much slower than that 49 ns time constant, so the reset never rises and the flip-flops, ready among them, start in whatever state they power up in.
 
 ## Results
 

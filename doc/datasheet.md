@@ -27,7 +27,7 @@ rutwake-sar is a 10-bit, 10 MS/s differential SAR ADC hard macro on IHP SG13G2, 
 
 A frame is sixteen clock periods (100 ns at 160 MHz). smp is high from the falling edge in cycle 15 of the previous frame to the falling edge in cycle 2, and the input is sampled at that falling edge. The comparator fires at the rising edges of cycles 3 to 12 and makes the ten decisions MSB first. A decision that has not arrived by the next rising edge is forced to 0, which costs at most 1 LSB. dout and dvalid change at the rising edge of cycle 14, so a code leaves the macro 11.5 periods (72 ns) after its sampling instant, and dvalid is high for one period.
 
-When pd falls, sar_power switches the controller's supply on through its header, and holds the controller's reset for 37 to 54 ns (ff_hot to ss_cold), longer than the 19 to 22 ns the supply takes to come within 10 mV of vdd (hand runs of sar_power with the controller on transistors, design notes, Controller supply). en rises two periods after the reset falls, the bias and the reference buffer start, and a counter waits 240 periods (1.5 µs). ready then rises and frames start. Rows wake and wake_charged give the time from pd's fall to the first code within 1 LSB of its settled value, from an empty bank and from one charged to vdd. In power-down every controller output is clamped to vss, so no always-on gate sees a floating input. Hold pd high while vdd ramps up and release it once vdd is within 1.08 to 1.32 V. The controller's reset is held only while pd is high and for 37 to 54 ns after it falls: with pd low, the held reset's ramp charges through 100 kΩ onto 0.49 pF and follows any supply ramp much slower than that 49 ns time constant, so the reset never rises and the flip-flops, ready among them, start in whatever state they power up in.
+When pd falls, sar_power switches the controller's supply on through its header, and holds the controller's reset for 37 to 54 ns (ff_hot to ss_cold), longer than the 19 to 22 ns the supply takes to come within 10 mV of vdd (hand runs of sar_power with the controller on transistors, design notes, Controller supply). en rises two periods after the reset falls, the bias and the reference buffer start, and a counter waits 240 periods (1.5 µs). ready then rises and frames start. Rows wake and wake_charged give the time from pd's fall to the first code within 1 LSB of its settled value, from an empty bank and from one charged to vdd. In power-down every controller output is clamped to vss, so no always-on gate sees a floating input. Hold pd high while vdd ramps up and release it once vdd is within 1.08 to 1.32 V. The controller's reset is held only while pd is high and for that time after it falls: with pd low, the held reset's ramp charges through 100 kΩ onto 0.49 pF and follows any supply ramp much slower than that 49 ns time constant, so the reset never rises and the flip-flops, ready among them, start in whatever state they power up in.
 
 ## Results
 
